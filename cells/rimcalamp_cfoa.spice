@@ -50,12 +50,4 @@ xmn6s d nd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=4 nf=4 ad=23.2 as=23.2 pd
 * output pair, 500 uA, wide for swing at the 0.3 mA peak
 xmn7 vdda c out out sky130_fd_pr__nfet_g5v0d10v5 w=100 l=1 nf=5 ad=29 as=29 pd=103 ps=103
 xmp7 vss d out out sky130_fd_pr__pfet_g5v0d10v5 w=400 l=1 nf=20 ad=116 as=116 pd=412 ps=412
-
-* wire estimates
-cwz z vss 20f
-cwx x vss 15f
-cwout out vss 15f
-cwnb nb vss 30f
-cwnd nd vss 30f
-cwpb ibias vss 30f
 .ends rimcalamp_cfoa
