@@ -12,13 +12,13 @@ cwcib icfoa vss 30f
 
 * isolated p-wells over deep n-well, at 2.5 to 3.7 V of reverse bias
 * 0.39 fF/um2 and 0.37 fF/um at zero bias, well 2 um beyond the diffusion
-cjwn1 xcore.b vss 47f
-cjwn2 inm vss 66f
+cjwn1 xcore.b vss 54f
+cjwn2 inm vss 77f
 cjwn6 xcore.d vss 42f
 cjwn7 out vss 82f
 
 * n-wells tied to the PMOS sources, 0.09 fF/um2 and 0.58 fF/um at zero bias
 cjwp1 xcore.a vss 37f
-cjwp2 inm vss 80f
+cjwp2 inm vss 66f
 cjwp6 xcore.c vss 37f
 cjwp7 out vss 80f
