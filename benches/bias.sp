@@ -57,7 +57,7 @@ let f5 = abs(i(vpdac))
 let f6 = abs(i(vpcomp))
 set finals = ( "$&f1" "$&f2" "$&f3" "$&f4" "$&f5" "$&f6" )
 if f1 < 8e-6 | f2 < 8e-6 | f3 < 4e-6
-  echo error: the reference operating point is not the started one
+  echo no start: the reference operating point is not the started one
   set started = 0
 end
 let value = abs(@m.xbias.xms.msky130_fd_pr__nfet_g5v0d10v5[id]) * 1e6
@@ -93,7 +93,7 @@ foreach name vmcfoa vmdac vmcomp vpcfoa vpdac vpcomp
   let end_error = error[last_point]
   echo $name end error against the started value "$&end_error"
   if error[last_point] > 0.05
-    echo error: $name ends the ramp run more than 5% off its started value
+    echo no start: $name ends the ramp run more than 5% off its started value
     let ended = 0
   end
 end
@@ -103,7 +103,7 @@ let settle_load_us = max(settle_load, 0) * 1e6
 let settle_fine_us = max(settle_fine, 0) * 1e6
 let settle_us = max(settle_out_us, settle_load_us)
 if $started = 0 | ended = 0
-  echo error: the reference did not start and settle_us is set to 1000
+  echo no start: the reference did not start, so settle_us is set to 1000
   let settle_us = 1000
 end
 
