@@ -9,11 +9,11 @@ xmnb nb nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.5
 * near triode at 4.5 V, and its Cgd on a shared line put HD2 and HD3 on the
 * input diamond's sink.
 xmpr2 nd ibias vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmnd nd nd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmnd nd nd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=32 l=2 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
 
 * cascode gate references, ten times the mirrors' current density
 xmpcr pc pc vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2.4 l=2 ad=0.696 as=0.696 pd=5.38 ps=5.38
-xmncs pc nd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmncs pc nd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=32 l=2 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
 xmpcs nc ibias vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmncr nc nc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.8 l=2 ad=0.232 as=0.232 pd=2.18 ps=2.18
 
@@ -45,12 +45,14 @@ xmn5 z nc nmc vss sky130_fd_pr__nfet_g5v0d10v5 w=100 l=1 nf=4 ad=14.5 as=21.75 p
 xcz z vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 * output diamond followers, 100 uA each
+* The sink's drain sits one Vsg of the output PMOS under out, so at the
+* negative peak at sf_cold both are wide for low saturation voltages.
 xmp6s c ibias vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=100 l=2 nf=5 ad=17.4 as=17.4 pd=121.7 ps=121.7
-xmp6 vss z c c sky130_fd_pr__pfet_g5v0d10v5 w=80 l=1 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.7
+xmp6 vss z c c sky130_fd_pr__pfet_g5v0d10v5 w=120 l=1 nf=6 ad=17.4 as=23.2 pd=121.7 ps=162.3
 xmn6 vdda z d d sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmn6s d nd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=4 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.7
+xmn6s d nd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=160 l=2 nf=8 ad=23.2 as=29 pd=162.3 ps=202.9
 
 * output pair, 500 uA, wide for swing at the 0.3 mA peak
 xmn7 vdda c out out sky130_fd_pr__nfet_g5v0d10v5 w=100 l=1 nf=5 ad=17.4 as=17.4 pd=121.7 ps=121.7
-xmp7 vss d out out sky130_fd_pr__pfet_g5v0d10v5 w=400 l=1 nf=20 ad=58 as=63.8 pd=405.8 ps=446.4
+xmp7 vss d out out sky130_fd_pr__pfet_g5v0d10v5 w=600 l=1 nf=30 ad=87 as=92.8 pd=608.7 ps=649.3
 .ends rimcalamp_cfoa

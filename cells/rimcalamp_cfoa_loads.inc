@@ -20,5 +20,5 @@ cjwn7 out vss 82f
 * n-wells tied to the PMOS sources, 0.09 fF/um2 and 0.58 fF/um at zero bias
 cjwp1 xcore.a vss 37f
 cjwp2 inm vss 66f
-cjwp6 xcore.c vss 37f
-cjwp7 out vss 80f
+cjwp6 xcore.c vss 50f
+cjwp7 out vss 110f
