@@ -1,0 +1,51 @@
+rimcalamp core_ac: closed-loop bandwidth of the core alone at gain 4
+
+* supplies and reference
+vdda vdda 0 {vdd}
+vrefsrc vrefs 0 {vdd/2}
+rref vrefs vref 1
+
+* input, 1 kOhm source
+vin ins 0 {vdd/2} ac 1
+rin ins y 1k
+
+* bias, 20 uA out of ibias; the shunt stands for the bias block's cascoded sink
+iibias ibias 0 dc 20u
+ribias ibias 0 10meg
+
+xcore y x out z ibias vdda 0 rimcalamp_cfoa
+
+* feedback network, kit resistors as in rimcalamp_feedback
+xrf out x 0 sky130_fd_pr__res_high_po w=1.41 l=5.3
+xrg1 x vref 0 sky130_fd_pr__res_high_po w=1.41 l=5.01
+xrg2 x vref 0 sky130_fd_pr__res_high_po w=1.41 l=5.01
+xrg3 x vref 0 sky130_fd_pr__res_high_po w=1.41 l=5.01
+cwout out 0 6f
+cwx x 0 8f
+
+* load
+cload out 0 2p
+rload out vref 10k
+
+* Offset servo: a current out of Z set by out's DC level against vref. The
+* 1e9 s lowpass opens the loop over the whole AC sweep.
+rservo out outdc 1g
+cservo outdc 0 1
+gservo z 0 outdc vref 10m
+
+.control
+op
+let out_dc_mv = 1000*(v(out) - v(vref))
+let servo_ua = 1e4*(v(outdc) - v(vref))
+echo "out_dc_mv = $&out_dc_mv"
+echo "servo_ua = $&servo_ua"
+ac dec 100 1e5 3e9
+let gain = mag(v(out))
+meas ac gain_low find gain at=1e5
+let edge = gain_low/sqrt(2)
+meas ac bw_hz when gain=$&edge fall=1
+let bw_mhz = bw_hz/1e6
+echo "gain = $&gain_low"
+echo "bw_mhz = $&bw_mhz"
+.endc
+.end
