@@ -27,16 +27,19 @@ cwx x 0 8f
 cload out 0 2p
 rload out vref 10k
 
-* Offset servo: a current out of Z set by out's DC level against vref. The
-* 1e9 s lowpass opens the loop over the whole AC sweep.
+* Offset servo: a current out of Z set by out's DC level against vref's.
+* Both are read through 1e9 s lowpasses, which open the loop over the whole
+* AC sweep.
 rservo out outdc 1g
 cservo outdc 0 1
-gservo z 0 outdc vref 10m
+rservoref vref refdc 1g
+cservoref refdc 0 1
+gservo z 0 outdc refdc 100m
 
 .control
 op
 let out_dc_mv = 1000*(v(out) - v(vref))
-let servo_ua = 1e4*(v(outdc) - v(vref))
+let servo_ua = -1e5*(v(outdc) - v(refdc))
 echo "out_dc_mv = $&out_dc_mv"
 echo "servo_ua = $&servo_ua"
 ac dec 100 1e5 3e9
@@ -45,7 +48,6 @@ meas ac gain_low find gain at=1e5
 let edge = gain_low/sqrt(2)
 meas ac bw_hz when gain=$&edge fall=1
 let bw_mhz = bw_hz/1e6
-echo "gain = $&gain_low"
 echo "bw_mhz = $&bw_mhz"
 .endc
 .end
