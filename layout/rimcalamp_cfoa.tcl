@@ -10,9 +10,9 @@ set devices {
     xmp1s  p  100  2  20  a     ibias vdda vdda
     xmp6s  p  100  2  20  c     ibias vdda vdda
     xmpcr  p  1    2  1   pc    pc    vdda vdda
-    xmp3   p  100  1  4   pm    pm    vdda vdda
-    xmp4   p  100  1  4   pmc   pm    vdda vdda
-    xmp5   p  100  1  5   z     pc    pmc  vdda
+    xmp3   p  100  1  8   pm    pm    vdda vdda
+    xmp4   p  100  1  8   pmc   pm    vdda vdda
+    xmp5   p  100  1  8   z     pc    pmc  vdda
     xmp1   p  80   1  4   vss   y     a    a
     xmp2   p  400  1  20  nm    b     x    x
     xmp6   p  80   1  4   vss   z     c    c
@@ -25,36 +25,48 @@ set devices {
     xmncr  n  0.5  2  1   nc    nc    vss  vss
     xmn3   n  50   1  4   nm    nm    vss  vss
     xmn4   n  50   1  4   nmc   nm    vss  vss
-    xmn5   n  50   1  2   z     nc    nmc  vss
+    xmn5   n  50   1  4   z     nc    nmc  vss
     xmn1   n  20   2  2   vdda  y     b    b
     xmn2   n  50   1  4   pm    a     x    x
     xmn6   n  20   1  2   vdda  z     d    d
-    xmn7   n  100  1  4   vdda  c     out  out
+    xmn7   n  100  1  8   vdda  c     out  out
 }
 
-# Rows from the top, each a list of segments in its own ring. A cc segment
-# holds units of two fingers around their drain, sources outside, and a
-# shorted dummy finger at each end; a plain one is the device as the kit
-# draws it. Rows flagged dnw put each segment in its own p-well over deep
-# n-well. A second row in reverse order puts each group in common centroid.
+# name, width, length, top plate, bottom plate
+set caps {
+    xcz  20  20  z  vss
+}
+
+# Rows from the top of each column, each a list of segments in their own
+# rings. A cc segment holds units of two fingers around their drain, sources
+# outside, and a shorted dummy finger at each end; a plain one is the device
+# as the kit draws it. In a dnw row each segment has its own p-well over deep
+# n-well. Rows in reverse order below put a group in common centroid, and
+# centre rows are centred in their column.
 set ibias_row {xmp1s xmp6s xmp1s xmpb xmp6s xmpr xmp1s xmp6s xmpr2 xmp1s xmpcs xmp6s xmp1s xmp6s}
-set sink_row {xmn1s xmn6s xmn1s xmnb xmn6s xmnd xmn1s xmn6s xmncs xmn1s xmn6s xmn1s xmn6s}
+set sink_outer {xmn1s xmn6s xmn1s xmnb xmn6s xmn1s xmn6s}
+set sink_inner {xmn6s xmnd xmn1s xmncs xmn6s xmn1s}
+set xpair {xmp2 xmp2 xmp2 xmp2 xmp2}
+set opair {xmp7 xmp7 xmp7 xmp7 xmp7}
 set rows [list \
-    {} [list [list cc $ibias_row]] \
-    {} [list [list cc [lreverse $ibias_row]]] \
-    {} {{cc {xmp3 xmp4 xmp4 xmp3}} {plain xmp5} {plain xmpcr}} \
-    {} {{cc {xmp2 xmp2 xmp2 xmp2 xmp2}} {cc {xmp1 xmp1}} {cc {xmp2 xmp2 xmp2 xmp2 xmp2}}} \
-    {} {{cc {xmp7 xmp7 xmp7 xmp7 xmp7}} {cc {xmp6 xmp6}} {cc {xmp7 xmp7 xmp7 xmp7 xmp7}}} \
-    dnw {{cc xmn2} {cc xmn1} {cc xmn2} {cc xmn7} {cc xmn6} {cc xmn7}} \
-    {} {{cc {xmn3 xmn4 xmn4 xmn3}} {plain xmn5} {plain xmncr}} \
-    {} [list [list cc $sink_row]] \
-    {} [list [list cc [lreverse $sink_row]]] \
+    left {} [list [list cc $ibias_row]] \
+    left {} [list [list cc [lreverse $ibias_row]]] \
+    left {} {{cc {xmp3 xmp4 xmp4 xmp3 xmp3 xmp4 xmp4 xmp3}} {plain xmp5} {plain xmpcr}} \
+    left {} [list [list cc $xpair] {cc {xmp1 xmp1}} [list cc $xpair]] \
+    left {} [list [list cc $opair] {cc {xmp6 xmp6}} [list cc $opair]] \
+    right dnw {{cc xmn2} {cc xmn1} {cc xmn2} {cc {xmn7 xmn7}} {cc xmn6} {cc {xmn7 xmn7}}} \
+    right {} {{cc {xmn3 xmn4 xmn4 xmn3}} {plain xmn5} {plain xmncr} {mim xcz}} \
+    right centre [list [list cc $sink_outer]] \
+    right centre [list [list cc $sink_inner]] \
+    right centre [list [list cc [lreverse $sink_inner]]] \
+    right centre [list [list cc [lreverse $sink_outer]]] \
 ]
 
 set ports {y x out z ibias vdda vss}
 set rails {vdda vss}
+# spines in the channel from left to right; the cap's bottom plate reaches vss on metal 3
+set last_spines {ibias y x z out vdda vss}
 
-# track and spine widths
 set track 0.5
 set rail_track 0.8
 set track_space 0.4
@@ -64,9 +76,10 @@ set spine_space 0.6
 set clearance 1.0
 set row_space 1.5
 set segment_space 3.5
+set channel_margin 2.0
 # room for the deep n-well's ring around the isolated p-wells
 set dnw_margin 2.3
-set dnw_segment_space 5.0
+set dnw_segment_space 3.5
 
 drc off
 load rimcalamp_cfoa
@@ -84,26 +97,32 @@ proc width_of {net} {
     return [expr {$net in $rails ? $rail_track : $track}]
 }
 
+proc place {cell x y} {
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [on_grid $x]um [on_grid $y]um
+}
+
 foreach {name type w l nf d g s b} $devices {
     set dev($name) [list $type $w $l $nf $d $g $s $b]
+    set drawn($name) 0
+}
+foreach {name w l top bottom} $caps {
+    set cap($name) [list $w $l $top $bottom]
 }
 
 # one generated cell for each set of parameters
-proc device_cell {type w l nf} {
+proc generated {device args} {
     global cells
-    set key "$type $w $l $nf"
-    if {![info exists cells($key)]} {
-        set gen [expr {$type eq "p" ? "pfet" : "nfet"}]
-        set cells($key) [magic::gencell_makecell sky130::sky130_fd_pr__${gen}_g5v0d10v5 \
-            w $w l $l nf $nf topc 1 botc 0 guard 1]
+    if {![info exists cells($device,$args)]} {
+        set cells($device,$args) [magic::gencell_makecell sky130::$device {*}$args]
         load rimcalamp_cfoa
         box values 0 0 0 0
     }
-    return $cells($key)
+    return $cells($device,$args)
 }
 
-# Nets of a segment's strips and gates, left to right, and the fingers it
-# draws of each device.
+# A segment's type, finger width and length, fingers, body, and the nets of
+# its strips and gates from left to right.
 proc segment_nets {style units} {
     global dev drawn
     set first [lindex $units 0]
@@ -134,7 +153,8 @@ proc segment_nets {style units} {
     return [list $type [expr {double($w) / $nf}] $l $count $b $strips $gates]
 }
 
-# geometry of the kit's generator, about the cell's origin
+# Geometry of the kit's generator about the cell's origin: finger pitch,
+# device centre, ring centre lines, gate contact.
 proc segment_shape {type wf l count} {
     set pitch [expr {$l + 0.29}]
     set poly_contact [expr {$type eq "p" ? 0.32 : 0.275}]
@@ -145,16 +165,31 @@ proc segment_shape {type wf l count} {
     return [list $pitch $centre $ring_x $ring_y $pad]
 }
 
-set xmax 0
-set y 0
-set row_index 0
-foreach {flags segments} $rows {
-    incr row_index
-    set parts {}
+proc row_width {flags parts} {
+    global segment_space dnw_segment_space dnw_margin cap
+    set gap [expr {$flags eq "dnw" ? $dnw_segment_space : $segment_space}]
+    set width [expr {$flags eq "dnw" ? 2 * ($dnw_margin + 0.37) - $gap : -$gap}]
+    foreach part $parts {
+        if {[lindex $part 0] eq "mim"} {
+            set width [expr {$width + [lindex $cap([lindex $part 1]) 0] + 1.86 + $gap}]
+        } else {
+            set ring_x [lindex [segment_shape {*}[lrange $part 0 3]] 2]
+            set width [expr {$width + 2 * ($ring_x + 0.475) + $gap}]
+        }
+    }
+    return $width
+}
+
+# nets of every row, then which nets get a spine
+set index 0
+foreach {column flags segments} $rows {
+    incr index
     set gate_nets {}
     set strip_nets {}
+    set parts {}
     foreach segment $segments {
         lassign $segment style units
+        if {$style eq "mim"} { lappend parts [list mim $units]; continue }
         set part [segment_nets $style $units]
         lappend parts $part
         lassign $part type wf l count body strips gates
@@ -162,86 +197,117 @@ foreach {flags segments} $rows {
         foreach net [concat $strips [list $body]] { if {$net ni $strip_nets} { lappend strip_nets $net } }
     }
     if {$flags eq "dnw" && "vdda" ni $strip_nets} { lappend strip_nets vdda }
+    set row($index) [list $column $flags $parts $gate_nets $strip_nets]
+    set row_width($index) [row_width $flags $parts]
+    if {![info exists column_width($column)]} { set column_width($column) 0 }
+    set column_width($column) [expr {max($column_width($column), $row_width($index))}]
+    foreach net $gate_nets { lappend tracks($net) "$index,g,$net" }
+    foreach net $strip_nets { lappend tracks($net) "$index,s,$net" }
+}
+foreach name [array names dev] {
+    if {$drawn($name) != [lindex $dev($name) 3]} {
+        error "$name: $drawn($name) fingers drawn, [lindex $dev($name) 3] in the table"
+    }
+}
+set spines {}
+foreach net [lsort [array names tracks]] {
+    if {$net ni $last_spines && [llength $tracks($net)] > 1} { lappend spines $net }
+}
+set spines [concat $spines $last_spines]
+
+# Draw a row from its top left corner: gate tracks above, segments with
+# their ring tops aligned, source, drain and body tracks below, and stubs on
+# metal 1 from every strip, gate and ring to its track. Returns its bottom
+# and right edges.
+proc draw_row {index x y} {
+    global row track_y vias track_space row_space clearance segment_space
+    global dnw_margin dnw_segment_space cap cap_at column_width row_width
+    lassign $row($index) column flags parts gate_nets strip_nets
     set margin [expr {$flags eq "dnw" ? $dnw_margin + 0.7 + $clearance : $clearance}]
     set gap [expr {$flags eq "dnw" ? $dnw_segment_space : $segment_space}]
+    if {$flags eq "dnw"} { set x [expr {$x + $dnw_margin + 0.37}] }
+    if {$flags eq "centre"} { set x [expr {$x + ($column_width($column) - $row_width($index)) / 2.0}] }
 
-    # gate tracks above the row
     set y [expr {$y - $row_space}]
     foreach net $gate_nets {
         set wt [width_of $net]
-        set track_y($row_index,g,$net) [expr {$y - $wt / 2.0}]
+        set track_y($index,g,$net) [expr {$y - $wt / 2.0}]
         set y [expr {$y - $wt - $track_space}]
     }
     set ring_top [expr {$y + $track_space - $margin - 0.145}]
 
-    # segments, ring tops aligned
-    set x 0
+    set left $x
     set bottom $ring_top
     set placed {}
     foreach part $parts {
+        if {[lindex $part 0] eq "mim"} { lappend placed $part; continue }
         lassign $part type wf l count body strips gates
         lassign [segment_shape $type $wf $l $count] pitch centre ring_x ring_y pad
         set x0 [expr {$x + $ring_x + 0.475}]
         set y0 [expr {$ring_top - $ring_y}]
-        box values 0 0 0 0
-        getcell [device_cell $type $wf $l $count] child 0 0 parent [on_grid $x0]um [on_grid $y0]um
+        set gen [expr {$type eq "p" ? "pfet" : "nfet"}]
+        place [generated sky130_fd_pr__${gen}_g5v0d10v5 w $wf l $l nf $count topc 1 botc 0 guard 1] $x0 $y0
         lappend placed [list $x0 $y0 $part]
         set x [expr {$x0 + $ring_x + 0.475 + $gap}]
         set bottom [expr {min($bottom, $y0 - $ring_y)}]
     }
-    set row_right [expr {$x - $gap}]
-    set xmax [expr {max($xmax, $row_right)}]
-
-    # source, drain and body tracks below the row
     set y [expr {$bottom - 0.145 - $margin}]
     foreach net $strip_nets {
         set wt [width_of $net]
-        set track_y($row_index,s,$net) [expr {$y - $wt / 2.0}]
+        set track_y($index,s,$net) [expr {$y - $wt / 2.0}]
         set y [expr {$y - $wt - $track_space}]
     }
     set y [expr {$y + $track_space}]
 
-    # stubs on metal 1 from each strip, gate and ring to its track
     foreach item $placed {
+        if {[lindex $item 0] eq "mim"} {
+            set name [lindex $item 1]
+            lassign $cap($name) w l
+            set cx [expr {$x + $w / 2.0 + 0.93}]
+            set cy [expr {($ring_top + $bottom) / 2.0}]
+            place [generated sky130_fd_pr__cap_mim_m3_1 w $w l $l] $cx $cy
+            set cap_at($name) [list $cx $cy]
+            set x [expr {$cx + $w / 2.0 + 0.93 + $gap}]
+            continue
+        }
         lassign $item x0 y0 part
         lassign $part type wf l count body strips gates
         lassign [segment_shape $type $wf $l $count] pitch centre ring_x ring_y pad
         set k 0
         foreach net $strips {
             set sx [expr {$x0 + ($k - $count / 2.0) * $pitch}]
-            set ty $track_y($row_index,s,$net)
+            set ty $track_y($index,s,$net)
             rect m1 [expr {$sx - 0.18}] [expr {$ty - 0.25}] [expr {$sx + 0.18}] [expr {$y0 + $centre}]
             rect via1 [expr {$sx - 0.13}] [expr {$ty - 0.13}] [expr {$sx + 0.13}] [expr {$ty + 0.13}]
-            lappend vias($row_index,s,$net) $sx
+            lappend vias($index,s,$net) $sx
             incr k
         }
         set k 0
         foreach net $gates {
             set gx [expr {$x0 + ($k + 0.5 - $count / 2.0) * $pitch}]
-            set ty $track_y($row_index,g,$net)
+            set ty $track_y($index,g,$net)
             rect m1 [expr {$gx - 0.18}] [expr {$y0 + $pad}] [expr {$gx + 0.18}] [expr {$ty + 0.25}]
             rect via1 [expr {$gx - 0.13}] [expr {$ty - 0.13}] [expr {$gx + 0.13}] [expr {$ty + 0.13}]
-            lappend vias($row_index,g,$net) $gx
+            lappend vias($index,g,$net) $gx
             incr k
         }
-        set ty $track_y($row_index,s,$body)
+        set ty $track_y($index,s,$body)
         foreach side {-1 1} {
             set bx [expr {$x0 + $side * $ring_x}]
             set by [expr {$y0 - $ring_y}]
             rect mcon [expr {$bx - 0.085}] [expr {$by - 0.085}] [expr {$bx + 0.085}] [expr {$by + 0.085}]
             rect m1 [expr {$bx - 0.18}] [expr {$ty - 0.25}] [expr {$bx + 0.18}] [expr {$by + 0.145}]
             rect via1 [expr {$bx - 0.13}] [expr {$ty - 0.13}] [expr {$bx + 0.13}] [expr {$ty + 0.13}]
-            lappend vias($row_index,s,$body) $bx
+            lappend vias($index,s,$body) $bx
         }
     }
+    set right [expr {$x - $gap}]
 
-    # deep n-well under the row, its n-well ring tapped to vdda along the
-    # bottom, and n-well strips between the p-wells
+    # Deep n-well under the row with its n-well ring, tapped to vdda along
+    # the bottom, and n-well strips between the p-wells.
     if {$flags eq "dnw"} {
-        set left [expr {[lindex $placed 0 0] - [lindex [segment_shape {*}[lrange [lindex $placed 0 2] 0 3]] 2] - 0.145}]
-        set right [expr {$row_right - 0.33}]
-        set dx0 [expr {$left - $dnw_margin}]
-        set dx1 [expr {$right + $dnw_margin}]
+        set dx0 [expr {$left + 0.33 - $dnw_margin}]
+        set dx1 [expr {$right - 0.33 + $dnw_margin}]
         set dy0 [expr {$bottom - 0.145 - $dnw_margin}]
         set dy1 [expr {$ring_top + 0.145 + $dnw_margin}]
         rect dnwell $dx0 $dy0 $dx1 $dy1
@@ -259,94 +325,98 @@ foreach {flags segments} $rows {
         rect mvnsd [expr {$dx0 + 0.2}] [expr {$ty - 0.145}] [expr {$dx1 - 0.2}] [expr {$ty + 0.145}]
         rect mvnsc [expr {$dx0 + 0.32}] [expr {$ty - 0.085}] [expr {$dx1 - 0.32}] [expr {$ty + 0.085}]
         rect li [expr {$dx0 + 0.24}] [expr {$ty - 0.085}] [expr {$dx1 - 0.24}] [expr {$ty + 0.085}]
-        set vy $track_y($row_index,s,vdda)
+        set vy $track_y($index,s,vdda)
         foreach bx [list [expr {$dx0 + 0.6}] [expr {$dx1 - 0.6}]] {
             rect mcon [expr {$bx - 0.085}] [expr {$ty - 0.085}] [expr {$bx + 0.085}] [expr {$ty + 0.085}]
             rect m1 [expr {$bx - 0.18}] [expr {$vy - 0.25}] [expr {$bx + 0.18}] [expr {$ty + 0.145}]
             rect via1 [expr {$bx - 0.13}] [expr {$vy - 0.13}] [expr {$bx + 0.13}] [expr {$vy + 0.13}]
-            lappend vias($row_index,s,vdda) $bx
+            lappend vias($index,s,vdda) $bx
         }
+        set right [expr {$dx1 + 0.7}]
     }
-    set row_nets($row_index) [concat [lmap n $gate_nets {list g $n}] [lmap n $strip_nets {list s $n}]]
+    return [list $y $right]
 }
 
-foreach name [array names dev] {
-    if {$drawn($name) != [lindex $dev($name) 3]} {
-        error "$name: $drawn($name) fingers drawn, [lindex $dev($name) 3] in the table"
-    }
+# left column, channel, right column
+set width 0
+set y 0
+foreach index [lsort -integer [array names row]] {
+    if {[lindex $row($index) 0] ne "left"} { continue }
+    lassign [draw_row $index 0 $y] y right
+    set width [expr {max($width, $right)}]
 }
-
-# a vertical spine on metal 3 for each net with more than one track
-foreach index [array names row_nets] {
-    foreach item $row_nets($index) { lappend tracks([lindex $item 1]) "$index,[join $item ,]" }
-}
-set x [expr {$xmax + 2.0}]
-set order {}
-foreach net [lsort [array names tracks]] { if {$net ni $ports} { lappend order $net } }
-set order [concat $order $ports]
-foreach net $order {
-    if {[llength $tracks($net)] < 2 && $net ni $ports} { continue }
+set x [expr {$width + $channel_margin}]
+foreach net $spines {
     set ws [expr {$net in $rails ? $rail_spine : $spine}]
     set spine_x($net) [list $x [expr {$x + $ws}]]
     set x [expr {$x + $ws + $spine_space}]
 }
-set channel_right [expr {$x - $spine_space}]
+set right_start [expr {$x - $spine_space + $channel_margin}]
+set y 0
+foreach index [lsort -integer [array names row]] {
+    if {[lindex $row($index) 0] ne "right"} { continue }
+    lassign [draw_row $index $right_start $y] y right
+}
 
+# Tracks on metal 2, each joined to its net's spine on metal 3. Those of the
+# right column cross the channel on metal 4, clear of the left column's.
+set landing [expr {$right_start - 0.8}]
 foreach net [array names tracks] {
-    set ys {}
     foreach key $tracks($net) {
         set ty $track_y($key)
         set wt [width_of $net]
+        set y0 [expr {$ty - $wt / 2.0}]
+        set y1 [expr {$ty + $wt / 2.0}]
         set xs [lsort -real $vias($key)]
         set x0 [expr {[lindex $xs 0] - 0.3}]
         set x1 [expr {[lindex $xs end] + 0.3}]
         if {[info exists spine_x($net)]} {
             lassign $spine_x($net) sx0 sx1
-            set x1 $sx1
-            rect via2 [expr {$sx0 + 0.1}] [expr {$ty - $wt / 2.0 + 0.1}] [expr {$sx1 - 0.1}] [expr {$ty + $wt / 2.0 - 0.1}]
+            lappend spine_y($net) $y0 $y1
+            if {[lindex $row([lindex [split $key ,] 0]) 0] eq "right"} {
+                set x0 [expr {$landing - 0.3}]
+                rect via2 [expr {$landing - 0.2}] [expr {$y0 + 0.1}] [expr {$landing + 0.2}] [expr {$y1 - 0.1}]
+                rect m3 [expr {$landing - 0.3}] $y0 [expr {$landing + 0.3}] $y1
+                rect via3 [expr {$landing - 0.16}] [expr {$y0 + 0.09}] [expr {$landing + 0.16}] [expr {$y1 - 0.09}]
+                rect m4 $sx0 [expr {$y0 - 0.05}] [expr {$landing + 0.3}] [expr {$y1 + 0.05}]
+                rect via3 [expr {$sx0 + 0.1}] [expr {$y0 + 0.09}] [expr {$sx1 - 0.1}] [expr {$y1 - 0.09}]
+            } else {
+                set x1 [expr {max($x1, $sx1)}]
+                rect via2 [expr {$sx0 + 0.1}] [expr {$y0 + 0.1}] [expr {$sx1 - 0.1}] [expr {$y1 - 0.1}]
+            }
         }
-        rect m2 $x0 [expr {$ty - $wt / 2.0}] $x1 [expr {$ty + $wt / 2.0}]
-        lappend ys [expr {$ty - $wt / 2.0}] [expr {$ty + $wt / 2.0}]
-    }
-    if {[info exists spine_x($net)]} {
-        set spine_y($net) [list [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]
+        rect m2 $x0 $y0 $x1 $y1
     }
 }
 
-# Cz beside the channel, bottom plate to vss on metal 3, top plate to z on metal 4
-set cap [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 20 l 20]
-load rimcalamp_cfoa
-box values 0 0 0 0
-lassign $spine_y(z) zy0 zy1
-set cx [expr {$channel_right + 2.0 + 10.93}]
-set cy [expr {($zy0 + $zy1) / 2.0}]
-getcell $cap child 0 0 parent [on_grid $cx]um [on_grid $cy]um
-lassign $spine_x(vss) sx0 sx1
-rect m3 $sx0 [expr {$cy - 4.0}] [expr {$cx - 10.9}] [expr {$cy + 4.0}]
-set spine_y(vss) [list [expr {min([lindex $spine_y(vss) 0], $cy - 4.0)}] [expr {max([lindex $spine_y(vss) 1], $cy + 4.0)}]]
-lassign $spine_x(z) sx0 sx1
-rect m4 $sx0 [expr {$cy + 5.0}] [expr {$cx - 10.0}] [expr {$cy + 8.0}]
-rect via3 [expr {$sx0 + 0.1}] [expr {$cy + 5.2}] [expr {$sx1 - 0.1}] [expr {$cy + 7.8}]
-set spine_y(z) [list [expr {min($zy0, $cy + 5.0)}] [expr {max($zy1, $cy + 8.0)}]]
+# each cap's bottom plate to its spine on metal 3, top plate on metal 4
+foreach name [array names cap_at] {
+    lassign $cap($name) w l top bottom
+    lassign $cap_at($name) cx cy
+    lassign $spine_x($bottom) sx0 sx1
+    rect m3 $sx0 [expr {$cy - 3.0}] [expr {$cx - $w / 2.0 - 0.9}] [expr {$cy - 1.0}]
+    lappend spine_y($bottom) [expr {$cy - 3.0}] [expr {$cy - 1.0}]
+    lassign $spine_x($top) sx0 sx1
+    rect m4 $sx0 [expr {$cy + 1.0}] [expr {$cx - $w / 2.0}] [expr {$cy + 3.0}]
+    rect via3 [expr {$sx0 + 0.1}] [expr {$cy + 1.1}] [expr {$sx1 - 0.1}] [expr {$cy + 2.9}]
+    lappend spine_y($top) [expr {$cy + 1.0}] [expr {$cy + 3.0}]
+}
 
-foreach net [array names spine_x] {
+foreach net $spines {
     lassign $spine_x($net) sx0 sx1
-    lassign $spine_y($net) sy0 sy1
-    rect m3 $sx0 $sy0 $sx1 $sy1
+    rect m3 $sx0 [tcl::mathfunc::min {*}$spine_y($net)] $sx1 [tcl::mathfunc::max {*}$spine_y($net)]
 }
 
 # port labels at the top of their spines
 set index 0
 foreach net $ports {
     lassign $spine_x($net) sx0 sx1
-    set top [lindex $spine_y($net) 1]
+    set top [tcl::mathfunc::max {*}$spine_y($net)]
     box values [on_grid $sx0]um [on_grid [expr {$top - 1.0}]]um [on_grid $sx1]um [on_grid $top]um
     label $net c m3
     port make [incr index]
 }
 
-select top cell
-puts "rimcalamp_cfoa: [box width] x [box height] internal units"
 file mkdir build/layout
 gds write build/layout/rimcalamp_cfoa.gds
 quit -noprompt
