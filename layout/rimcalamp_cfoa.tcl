@@ -64,7 +64,7 @@ set rows [list \
 
 set ports {y x out z ibias vdda vss}
 set rails {vdda vss}
-# spines in the channel from left to right; the cap's bottom plate reaches vss on metal 3
+# the last spines in the channel, vss next to the cap's column
 set last_spines {ibias y x z out vdda vss}
 
 set track 0.5
