@@ -20,6 +20,7 @@ xrf out x 0 sky130_fd_pr__res_high_po w=1.41 l=5.3
 xrg1 x vref 0 sky130_fd_pr__res_high_po w=1.41 l=5.01
 xrg2 x vref 0 sky130_fd_pr__res_high_po w=1.41 l=5.01
 xrg3 x vref 0 sky130_fd_pr__res_high_po w=1.41 l=5.01
+* its wire
 cwout out 0 6f
 cwx x 0 8f
 
@@ -27,9 +28,9 @@ cwx x 0 8f
 cload out 0 2p
 rload out vref 10k
 
-* Offset servo: a current out of Z set by out's DC level against vref's.
-* Both are read through 1e9 s lowpasses, which open the loop over the whole
-* AC sweep.
+* Offset servo in place of the trim DAC: at DC it drives the current into Z
+* that holds out at vref. Out and vref reach it through 1e9 s lowpasses, so
+* it is open over the whole AC sweep. servo_ua is its current into Z.
 rservo out outdc 1g
 cservo outdc 0 1
 rservoref vref refdc 1g
