@@ -1,7 +1,13 @@
 CONFIG := signoff/rimcalamp.toml
 PYTHON ?= python3
 
-.PHONY: all rtl typical test unit signoff clean
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+RECORDS := records/rimcalamp_records.toml
+CORNERS := tt,ss_cold,ss_hot,ff_hot,sf_cold,fs_hot
+CROSSINGS := ss_cold,cross_ff_hot_4v5,cross_ss_cold_rc_low,cross_ff_hot_rc_high
+JOBS ?= 4
+
+.PHONY: all rtl typical test unit signoff clean headroom crossings
 
 all: typical
 
@@ -28,8 +34,18 @@ layout-png: layout
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
-	signoff run $(CONFIG)
+# every configuration whole, the core's layout first
+signoff: rtl layout
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+# records outside CI, kept in doc/crossings.rst
+headroom: rtl
+	mkdir -p build/records
+	signoff sim $(RECORDS) headroom --corner $(CORNERS) --at vdd=4.5 --schematic --samples 0 -j $(JOBS) --out build/records/headroom > build/records/headroom.log 2>&1; status=$$?; cat build/records/headroom.log; exit $$status
+
+crossings: rtl
+	mkdir -p build/records
+	signoff sim $(RECORDS) ac bias trim cal --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/records/crossings > build/records/crossings.log 2>&1; status=$$?; cat build/records/crossings.log; exit $$status
 
 test: rtl unit signoff
 

@@ -1,0 +1,57 @@
+rimcalamp headroom: Vds less Vdsat of the core and the DAC's output devices at rest and at both output peaks
+
+* supplies and reference
+vdda vdda 0 {vdd}
+vccd vccd 0 {vccd}
+vrefsrc vrefs 0 {vdd/2}
+rref vrefs vref 1
+
+* input, 1 kOhm source
+vin ins 0 {vdd/2}
+rin ins inp 1k
+
+xtop inp inm out vref cal strobe sign m0 m1 m2 m3 m4 m5 m6 m7 m8 m9 decision vdda vccd 0 rimcalamp_analog
+
+* load
+cload out 0 2p
+rload out vref 10k
+
+.include $ROOT/cells/rimcalamp_analog.spice
+.include $ROOT/benches/trim_search.inc
+
+.control
+* 0.13 V at the input puts out at about 0.52 V from vref, the peak of a 1 Vpp sine.
+set core_nmos = ( xmnb xmnd xmncs xmncr xmn1 xmn1s xmn2 xmn3 xmn4 xmn5 xmn6 xmn6s xmn7 )
+set core_pmos = ( xmpb xmpr xmpr2 xmpcr xmpcs xmp1s xmp1 xmp2 xmp3 xmp4 xmp5 xmp6s xmp6 xmp7 )
+set dac_nmos = ( xcsn9_0 xcsn5_0 xcsn0_0 xsnz9_0 xsnz5_0 xsnz0_0 xcsnh_0 xsnh )
+set dac_pmos = ( xcsp9_0 xcsp5_0 xcsp0_0 xspz9_0 xspz5_0 xspz0_0 xcsph_0 xsph )
+let rest_level = v(vref)
+let high_level = rest_level + 0.13
+let low_level = rest_level - 0.13
+set levels = ( "$&rest_level" "$&high_level" "$&low_level" )
+set states = ( rest high low )
+foreach k 1 2 3
+  set state = $states[$k]
+  alter vin dc = $levels[$k]
+  op
+  let out_mv = 1000*(v(out) - v(vref))
+  echo out_{$state}_mv = $&out_mv
+  foreach device $core_nmos
+    let margin = @m.xtop.xcore.{$device}.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xtop.xcore.{$device}.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+    echo margin_{$device}_{$state} = $&margin
+  end
+  foreach device $core_pmos
+    let margin = abs(@m.xtop.xcore.{$device}.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xtop.xcore.{$device}.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+    echo margin_{$device}_{$state} = $&margin
+  end
+  foreach device $dac_nmos
+    let margin = @m.xtop.xdac.{$device}.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xtop.xdac.{$device}.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+    echo margin_dac_{$device}_{$state} = $&margin
+  end
+  foreach device $dac_pmos
+    let margin = abs(@m.xtop.xdac.{$device}.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xtop.xdac.{$device}.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+    echo margin_dac_{$device}_{$state} = $&margin
+  end
+end
+.endc
+.end
