@@ -9,32 +9,32 @@ set devices {
     xmpcs  p  20   2  4   nc    ibias vdda vdda
     xmp1s  p  100  2  20  a     ibias vdda vdda
     xmp6s  p  100  2  20  c     ibias vdda vdda
-    xmpcr  p  1    2  1   pc    pc    vdda vdda
-    xmp3   p  100  1  8   pm    pm    vdda vdda
-    xmp4   p  100  1  8   pmc   pm    vdda vdda
-    xmp5   p  100  1  8   z     pc    pmc  vdda
+    xmpcr  p  2.4  2  1   pc    pc    vdda vdda
+    xmp3   p  300  1  16  pm    pm    vdda vdda
+    xmp4   p  300  1  16  pmc   pm    vdda vdda
+    xmp5   p  300  1  16  z     pc    pmc  vdda
     xmp1   p  80   1  4   vss   y     a    a
-    xmp2   p  400  1  20  nm    b     x    x
-    xmp6   p  80   1  4   vss   z     c    c
-    xmp7   p  400  1  20  vss   d     out  out
+    xmp2   p  300  1  16  nm    b     x    x
+    xmp6   p  120  1  6   vss   z     c    c
+    xmp7   p  600  1  32  vss   d     out  out
     xmnb   n  16   4  4   nb    nb    vss  vss
-    xmnd   n  16   4  4   nd    nd    vss  vss
-    xmncs  n  16   4  4   pc    nd    vss  vss
     xmn1s  n  80   4  20  b     nb    vss  vss
-    xmn6s  n  80   4  20  d     nd    vss  vss
-    xmncr  n  0.5  2  1   nc    nc    vss  vss
-    xmn3   n  50   1  4   nm    nm    vss  vss
-    xmn4   n  50   1  4   nmc   nm    vss  vss
-    xmn5   n  50   1  4   z     nc    nmc  vss
-    xmn1   n  20   2  2   vdda  y     b    b
-    xmn2   n  50   1  4   pm    a     x    x
+    xmnd   n  32   2  4   nd    nd    vss  vss
+    xmncs  n  32   2  4   pc    nd    vss  vss
+    xmn6s  n  160  2  20  d     nd    vss  vss
+    xmncr  n  0.8  2  1   nc    nc    vss  vss
+    xmn3   n  100  1  8   nm    nm    vss  vss
+    xmn4   n  100  1  8   nmc   nm    vss  vss
+    xmn5   n  100  1  8   z     nc    nmc  vss
+    xmn1   n  30   2  2   vdda  y     b    b
+    xmn2   n  75   1  4   pm    a     x    x
     xmn6   n  20   1  2   vdda  z     d    d
     xmn7   n  100  1  8   vdda  c     out  out
 }
 
 # name, width, length, top plate, bottom plate
 set caps {
-    xcz  20  20  z  vss
+    xcz  15  15  z  vss
 }
 
 # Rows from the top of each column, each a list of segments in their own
@@ -42,24 +42,27 @@ set caps {
 # outside, and a shorted dummy finger at each end; a plain one is the device
 # as the kit draws it. In a dnw row each segment has its own p-well over deep
 # n-well. Rows in reverse order below put a group in common centroid, and
-# centre rows are centred in their column.
+# centre rows are centred in their column. The sinks of length 2 and of
+# length 4 take a pair of rows each, as a cc segment has one finger length.
 set ibias_row {xmp1s xmp6s xmp1s xmpb xmp6s xmpr xmp1s xmp6s xmpr2 xmp1s xmpcs xmp6s xmp1s xmp6s}
-set sink_outer {xmn1s xmn6s xmn1s xmnb xmn6s xmn1s xmn6s}
-set sink_inner {xmn6s xmnd xmn1s xmncs xmn6s xmn1s}
-set xpair {xmp2 xmp2 xmp2 xmp2 xmp2}
-set opair {xmp7 xmp7 xmp7 xmp7 xmp7}
+set long_sinks {xmn1s xmn1s xmn1s xmnb xmn1s xmn1s}
+set short_sinks {xmn6s xmn6s xmnd xmn6s xmncs xmn6s xmn6s}
+set xpair {xmp2 xmp2 xmp2 xmp2}
+set opair {xmp7 xmp7 xmp7 xmp7 xmp7 xmp7 xmp7 xmp7}
+set pmirror {xmp3 xmp4 xmp4 xmp3}
+set nmirror {xmn3 xmn4 xmn4 xmn3}
 set rows [list \
     left {} [list [list cc $ibias_row]] \
     left {} [list [list cc [lreverse $ibias_row]]] \
-    left {} {{cc {xmp3 xmp4 xmp4 xmp3 xmp3 xmp4 xmp4 xmp3}} {plain xmp5} {plain xmpcr}} \
+    left {} [list [list cc [concat $pmirror $pmirror $pmirror $pmirror]] {plain xmp5} {plain xmpcr}] \
     left {} [list [list cc $xpair] {cc {xmp1 xmp1}} [list cc $xpair]] \
-    left {} [list [list cc $opair] {cc {xmp6 xmp6}} [list cc $opair]] \
+    left {} [list [list cc $opair] {cc {xmp6 xmp6 xmp6}} [list cc $opair]] \
     right dnw {{cc xmn2} {cc xmn1} {cc xmn2} {cc {xmn7 xmn7}} {cc xmn6} {cc {xmn7 xmn7}}} \
-    right {} {{cc {xmn3 xmn4 xmn4 xmn3}} {plain xmn5} {plain xmncr} {mim xcz}} \
-    right centre [list [list cc $sink_outer]] \
-    right centre [list [list cc $sink_inner]] \
-    right centre [list [list cc [lreverse $sink_inner]]] \
-    right centre [list [list cc [lreverse $sink_outer]]] \
+    right {} [list [list cc [concat $nmirror $nmirror]] {plain xmn5} {plain xmncr} {mim xcz}] \
+    right centre [list [list cc $short_sinks]] \
+    right centre [list [list cc [lreverse $short_sinks]]] \
+    right centre [list [list cc $long_sinks]] \
+    right centre [list [list cc [lreverse $long_sinks]]] \
 ]
 
 set ports {y x out z ibias vdda vss}
