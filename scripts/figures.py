@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -34,15 +35,27 @@ def read_columns(path, columns):
     return data
 
 
+def check_scale(path, data, vectors, width):
+    for k in range(1, vectors):
+        if not np.array_equal(data[:, width * k], data[:, 0]):
+            raise FigureError(f"{path}: vector {k + 1} has its own sweep")
+    if not np.all(np.diff(data[:, 0]) > 0):
+        raise FigureError(f"{path}: sweep not increasing")
+
+
 def read_complex(path, vectors):
     """ngspice wrdata of complex vectors: frequency, real, imaginary for each."""
     data = read_columns(path, 3 * vectors)
+    check_scale(path, data, vectors, 3)
     frequency = data[:, 0]
+    if frequency[0] <= 0:
+        raise FigureError(f"{path}: frequency not positive")
     return frequency, [data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k in range(vectors)]
 
 
 def read_real(path, vectors):
     data = read_columns(path, 2 * vectors)
+    check_scale(path, data, vectors, 2)
     return data[:, 0], [data[:, 2 * k + 1] for k in range(vectors)]
 
 
@@ -113,7 +126,7 @@ def ac_figures(folder):
 
     frequency, (forward, probe_side) = read_complex(os.path.join(folder, "tian_voltage.txt"), 2)
     current_frequency, (probe_current,) = read_complex(os.path.join(folder, "tian_current.txt"), 1)
-    if len(current_frequency) != len(frequency):
+    if len(current_frequency) != len(frequency) or not np.allclose(current_frequency, frequency, rtol=1e-9, atol=0):
         raise FigureError("the two probe runs have different sweeps")
     loop = tian_loop_gain(forward, probe_side, probe_current)
     crossover, margin = phase_margin(frequency, loop)
@@ -162,43 +175,93 @@ def read_named(path):
     return values
 
 
-def noise_shares(values):
-    """Each device's share of the output noise power, from ngspice's noise densities."""
-    if "onoise_spectrum" not in values or "inoise_spectrum" not in values:
-        raise FigureError("noise totals missing")
+# Logic and gate drivers, held at a rail by fully-on nfet_g5v0d10v5 devices
+# whose thermal noise the kit leaves negative, so ngspice prints nan for them.
+# Only these may go undefined, and only together below UNDEFINED_LIMIT.
+OFF_SIGNAL_PATH = re.compile(
+    r"\.(xcomparator|xdown|xup_\w+|xbuffer_\w+)\."
+    r"|\.xdac\.(xg[np][sd]\d+_n[ab]|xd[np][dz]\d+_n|xd[np]h_n|xmdoff)\."
+)
+
+# A share of 1e-3 of the output noise power moves en_nv by 0.05 %, far below
+# any margin the noise row is judged with.
+UNDEFINED_LIMIT = 1e-3
+
+
+def device_parts(values):
+    """Each device's output noise density. A device whose parts (.id, _thermal and the like)
+    hold a negative or undefined value gets nan."""
     parts = {name: value for name, value in values.items()
              if name.startswith("onoise") and name != "onoise_spectrum"}
+    devices = {}
+    broken = set()
     for name, value in parts.items():
-        if not value >= 0:
-            raise FigureError(f"negative or undefined noise from {name}: {value}")
-    devices = [name for name in parts
-               if not any(name != other and name.startswith((other + ".", other + "_")) for other in parts)]
+        cuts = [k for k, letter in enumerate(name) if letter in "._" and k > len("onoise")]
+        owner = next((name[:k] for k in cuts if name[:k] in parts), None)
+        if owner is None:
+            devices[name] = value
+        elif not (math.isfinite(value) and value >= 0):
+            broken.add(owner)
+    if not devices:
+        raise FigureError("no device noise")
+    for name in broken:
+        devices[name] = math.nan
+    return devices
+
+
+def noise_shares(values):
+    """Each device's share of the output noise power, and the share left to devices without one."""
+    for name in ("onoise_spectrum", "inoise_spectrum"):
+        if name not in values:
+            raise FigureError(f"{name} missing")
+        if not values[name] > 0 or not math.isfinite(values[name]):
+            raise FigureError(f"{name} is {values[name]}")
     total = values["onoise_spectrum"] ** 2
-    if total <= 0:
-        raise FigureError("no output noise")
-    shares = {name[len("onoise"):].lstrip("._"): parts[name] ** 2 / total for name in devices}
-    if abs(sum(shares.values()) - 1) > 0.02:
-        raise FigureError(f"device shares add up to {sum(shares.values()):.3f}, not 1")
-    return shares
+
+    shares = {}
+    undefined = []
+    for name, value in device_parts(values).items():
+        label = name[len("onoise"):].lstrip("._")
+        if math.isfinite(value) and value >= 0:
+            shares[label] = value ** 2 / total
+        elif OFF_SIGNAL_PATH.search(name):
+            undefined.append(label)
+        else:
+            raise FigureError(f"negative or undefined noise from {label}: {value}")
+
+    rest = 1 - sum(shares.values())
+    if abs(rest) > UNDEFINED_LIMIT:
+        raise FigureError(f"{rest:.3g} of the noise power is not accounted for by the devices "
+                          f"({len(undefined)} of them undefined)")
+    return shares, sorted(undefined), rest
 
 
 def short_name(name):
     words = [word for word in name.split(".") if not word.startswith("msky130")]
     if words and words[0] in ("m", "r", "c"):
         words = words[1:]
-    if words and words[0] == "xtop":
-        words = words[1:]
+    for level in ("xtop", "xinner"):
+        if words and words[0] == level:
+            words = words[1:]
     return "_".join(words)
 
 
 def noise_figures(folder):
     values = read_named(os.path.join(folder, "noise_parts.txt"))
-    shares = noise_shares(values)
-    figures = {"en_nv": values["inoise_spectrum"] * 1e9}
+    shares, undefined, rest = noise_shares(values)
+    figures = {
+        "en_nv": values["inoise_spectrum"] * 1e9,
+        "undefined_devices": len(undefined),
+        "undefined_share_ppm": 1e6 * rest,
+    }
     for name, share in sorted(shares.items(), key=lambda item: -item[1]):
         if share < 0.01:
             break
         figures["share_pct_" + short_name(name)] = 100 * share
+    if undefined:
+        shown = " ".join(short_name(name) for name in undefined[:8])
+        more = f" and {len(undefined) - 8} more" if len(undefined) > 8 else ""
+        figures["notes"] = [f"undefined noise, off the signal path: {shown}{more}"]
     return figures
 
 
@@ -218,6 +281,8 @@ def main(arguments):
     except FigureError as error:
         print(f"figures: {error}", file=sys.stderr)
         return 1
+    for note in figures.pop("notes", []):
+        print(note)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -19,6 +19,15 @@ def test_bandwidth_single_pole():
     assert figures.bandwidth(frequency, response) == pytest.approx(50e6, rel=5e-3)
 
 
+def test_bandwidth_takes_first_of_two_crossings():
+    frequency = sweep()
+    corners = [4, 7, 7.3, 7.6, 8, 8.6, 9]
+    levels = [4, 4, 2, 4, 4, 1, 1]
+    response = np.interp(np.log10(frequency), corners, levels) + 0j
+    first = 10 ** (7 + 0.3 * (4 - 4 / math.sqrt(2)) / 2)
+    assert figures.bandwidth(frequency, response) == pytest.approx(first, rel=1e-6)
+
+
 def test_phase_margin_two_poles():
     frequency = sweep()
     loop = 10 / (1 + 1j * frequency / 1e6) ** 2
@@ -65,6 +74,28 @@ def test_harmonics_known_distortion():
     assert figures.thd_dbc(amplitudes) == pytest.approx(20 * math.log10(math.hypot(0.01, 0.001)), abs=0.1)
 
 
+def sine_file(folder, second, third, peak=0.5):
+    time = np.linspace(0, 3e-6, 3001)
+    phase = 2 * math.pi * 1e6 * time
+    signal = 2.25 + peak * (np.sin(phase) + second * np.sin(2 * phase + 0.4) + third * np.cos(3 * phase))
+    write(folder, "sine.txt", "".join(f"{t:.9e} {v:.12e}\n" for t, v in zip(time, signal)))
+
+
+@pytest.mark.parametrize("second, third", [(10 ** (-50 / 20), 10 ** (-70 / 20)), (10 ** (-70 / 20), 10 ** (-50 / 20))])
+def test_thd_figures_hd2_and_hd3_in_both_orders(tmp_path, second, third):
+    sine_file(tmp_path, second, third)
+    result = figures.thd_figures(str(tmp_path))
+    assert result["hd2_dbc"] == pytest.approx(20 * math.log10(second), abs=0.05)
+    assert result["hd3_dbc"] == pytest.approx(20 * math.log10(third), abs=0.05)
+    assert result["thd_dbc"] == pytest.approx(20 * math.log10(math.hypot(second, third)), abs=0.05)
+    assert result["swing_vpp"] == pytest.approx(1.0, rel=1e-4)
+
+
+def test_thd_swing_follows_the_fundamental(tmp_path):
+    sine_file(tmp_path, 0.01, 0.001, peak=0.55)
+    assert figures.thd_figures(str(tmp_path))["swing_vpp"] == pytest.approx(1.1, rel=1e-4)
+
+
 def test_harmonics_needs_enough_record():
     time = np.linspace(0, 2e-6, 100)
     with pytest.raises(figures.FigureError):
@@ -84,46 +115,93 @@ def test_missing_file_fails(tmp_path):
     assert figures.main(["ac", str(tmp_path)]) == 1
 
 
-def test_garbled_rows_fail(tmp_path):
-    path = write(tmp_path, "bad.txt", "1e3 1 0\n1e4 nan-ish 0\n")
+@pytest.mark.parametrize("text", [
+    "",
+    "\n\n",
+    "1e3 1 0\n",
+    "1e3 1 0\n1e4 nan 0\n",
+    "1e3 1 0\n1e4 1 inf\n",
+    "1e3 1 0\n1e4 nan-ish 0\n",
+    "1e3 1 0\n1e4 1\n",
+    "frequency v(out)\n1e3 1 0\n1e4 1 0\n",
+    "1e4 1 0\n1e3 1 0\n",
+    "0 1 0\n1e3 1 0\n",
+])
+def test_bad_sweep_files_fail(tmp_path, text):
+    path = write(tmp_path, "bad.txt", text)
     with pytest.raises(figures.FigureError):
         figures.read_complex(path, 1)
-    path = write(tmp_path, "short.txt", "1e3 1 0\n1e4 1\n")
+
+
+@pytest.mark.parametrize("text", ["", "1e-6 2.5\n", "0 2.5\n1e-9 nan\n", "0 2.5\n1e-9 2.5 2.5\n", "0 2.5\n0 2.6\n"])
+def test_bad_sine_file_fails_the_post(tmp_path, text):
+    write(tmp_path, "sine.txt", text)
+    assert figures.main(["thd", str(tmp_path)]) == 1
+
+
+def test_vectors_with_their_own_sweeps_fail(tmp_path):
+    path = write(tmp_path, "two.txt", "1e3 1 0 1e3 1 0\n1e4 1 0 2e4 1 0\n")
     with pytest.raises(figures.FigureError):
-        figures.read_complex(path, 1)
+        figures.read_complex(path, 2)
+
+
+def test_gain_at_inside_the_sweep_only():
+    frequency = np.logspace(5, math.log10(2.5e6), 60)
+    values = 20 * np.log10(frequency)
+    assert figures.gain_at(frequency, values, 2e6) == pytest.approx(20 * math.log10(2e6))
+    for target in (3e6, 5e4):
+        with pytest.raises(figures.FigureError):
+            figures.gain_at(frequency, values, target)
+
+
+def rows(frequency, *vectors):
+    lines = []
+    for k, f in enumerate(frequency):
+        words = []
+        for vector in vectors:
+            words += [f, vector[k].real, vector[k].imag]
+        lines.append(" ".join(f"{w:.12e}" for w in words))
+    return "\n".join(lines) + "\n"
+
+
+def ac_folder(folder, current_frequency=None):
+    """Closed loop 4/(1 + jf/80 MHz), and a loop gain of 100/((1 + jf/1 MHz)(1 + jf/300 MHz))."""
+    frequency = sweep()
+    closed = 4 / (1 + 1j * frequency / 80e6)
+    amplifier = 300 / ((1 + 1j * frequency / 1e6) * (1 + 1j * frequency / 300e6))
+    forward, probe_side, probe_current = probe_runs(amplifier)
+    write(folder, "closed_loop.txt", rows(frequency, closed + 2.5, np.full_like(closed, 2.5)))
+    write(folder, "tian_voltage.txt", rows(frequency, forward, probe_side))
+    current_frequency = frequency if current_frequency is None else current_frequency
+    write(folder, "tian_current.txt", rows(current_frequency, probe_current))
+    write(folder, "rx.txt", "1e5 100 0 1e5 -1 0\n1e6 100 0 1e6 -1 0\n")
+    z_frequency = [1e5, 1e7]
+    z = [1 / (1 / 1e6 + 2j * math.pi * f * 0.9e-12) for f in z_frequency]
+    write(folder, "znode.txt", "".join(f"{f} {v.real} {v.imag}\n" for f, v in zip(z_frequency, z)))
+    return frequency, amplifier / 3
 
 
 def test_ac_figures_from_files(tmp_path):
-    frequency = sweep()
-    closed = 4 / (1 + 1j * frequency / 80e6)
-    amplifier = 100 / ((1 + 1j * frequency / 1e6) * (1 + 1j * frequency / 300e6))
-    forward, probe_side, probe_current = probe_runs(amplifier)
-
-    def rows(*vectors):
-        lines = []
-        for k, f in enumerate(frequency):
-            words = []
-            for vector in vectors:
-                words += [f, vector[k].real, vector[k].imag]
-            lines.append(" ".join(f"{w:.12e}" for w in words))
-        return "\n".join(lines) + "\n"
-
-    write(tmp_path, "closed_loop.txt", rows(closed + 2.5, np.full_like(closed, 2.5)))
-    write(tmp_path, "tian_voltage.txt", rows(forward, probe_side))
-    write(tmp_path, "tian_current.txt", rows(probe_current))
-    write(tmp_path, "rx.txt", "1e5 100 0 1e5 -1 0\n1e5 100 0 1e5 -1 0\n")
-    z_frequency = [1e5, 1e7]
-    z = [1 / (1 / 1e6 + 2j * math.pi * f * 0.9e-12) for f in z_frequency]
-    write(tmp_path, "znode.txt", "".join(f"{f} {v.real} {v.imag}\n" for f, v in zip(z_frequency, z)))
+    frequency, loop = ac_folder(tmp_path)
     result = figures.ac_figures(str(tmp_path))
     assert result["bw_mhz"] == pytest.approx(80, rel=5e-3)
     assert result["gain_ac"] == pytest.approx(4, rel=1e-6)
     assert result["rx_ohm"] == pytest.approx(100)
     assert result["cz_pf"] == pytest.approx(0.9, rel=1e-6)
     assert result["rz_mohm"] == pytest.approx(1.0, rel=1e-6)
-    expected = figures.phase_margin(frequency, amplifier / 3)[1]
-    assert result["pm_deg"] == pytest.approx(expected, abs=1e-6)
-    assert result["loop_gain_3mhz_db"] == pytest.approx(20 * math.log10(abs(100 / 3 / complex(1, 3))), abs=0.05)
+    crossover, margin = figures.phase_margin(frequency, loop)
+    assert result["pm_deg"] == pytest.approx(margin, abs=1e-6)
+    assert result["crossover_mhz"] == pytest.approx(crossover / 1e6, rel=1e-9)
+    assert result["crossover_mhz"] == pytest.approx(100, rel=0.05)
+    assert result["loop_gain_2mhz_db"] == pytest.approx(40 - 10 * math.log10(5), abs=0.02)
+    assert result["loop_gain_3mhz_db"] == pytest.approx(40 - 10 * math.log10(10), abs=0.02)
+
+
+@pytest.mark.parametrize("change", [lambda f: f * 1.001, lambda f: f[:-1]])
+def test_ac_probe_runs_with_unequal_sweeps_fail(tmp_path, change):
+    ac_folder(tmp_path, change(sweep()))
+    with pytest.raises(figures.FigureError):
+        figures.ac_figures(str(tmp_path))
 
 
 NOISE = """frequency = 1.000000e+06
@@ -161,3 +239,36 @@ def test_noise_parts_must_add_up(tmp_path):
     write(tmp_path, "noise_parts.txt", NOISE.replace("inoise_spectrum = 8.0e-09\n", ""))
     with pytest.raises(figures.FigureError):
         figures.noise_figures(str(tmp_path))
+
+
+SWITCH = """onoise.m.xtop.xinner.xcomparator.xgc_na.msky130_fd_pr__nfet_g5v0d10v5 = -nan
+onoise.m.xtop.xinner.xcomparator.xgc_na.msky130_fd_pr__nfet_g5v0d10v5.id = -nan
+"""
+
+
+@pytest.mark.parametrize("total, passes", [("5.002e-08", True), ("5.006e-08", False), ("4.994e-08", False)])
+def test_noise_undefined_switch_bounded_from_the_total(tmp_path, total, passes):
+    write(tmp_path, "noise_parts.txt", (NOISE + SWITCH).replace("onoise_spectrum = 5.0e-08", "onoise_spectrum = " + total))
+    if not passes:
+        with pytest.raises(figures.FigureError):
+            figures.noise_figures(str(tmp_path))
+        return
+    result = figures.noise_figures(str(tmp_path))
+    assert result["undefined_devices"] == 1
+    assert result["undefined_share_ppm"] == pytest.approx(1e6 * (1 - (5 / 5.002) ** 2), rel=1e-6)
+    assert result["en_nv"] == pytest.approx(8.0)
+
+
+def test_noise_undefined_device_in_the_signal_path_fails(tmp_path):
+    write(tmp_path, "noise_parts.txt", NOISE + SWITCH.replace("xcomparator.xgc_na", "xcore.xmn1"))
+    with pytest.raises(figures.FigureError):
+        figures.noise_figures(str(tmp_path))
+
+
+def test_noise_post_names_the_undefined_devices(tmp_path, capsys):
+    write(tmp_path, "noise_parts.txt", NOISE + SWITCH + SWITCH.replace("xcomparator.xgc_na", "xdac.xgnd3_nb"))
+    assert figures.main(["noise", str(tmp_path)]) == 0
+    printed = capsys.readouterr().out
+    assert "xcomparator_xgc_na xdac_xgnd3_nb" in printed
+    assert "undefined_devices = 2\n" in printed
+    assert "en_nv = 8\n" in printed
