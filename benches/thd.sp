@@ -1,10 +1,11 @@
 rimcalamp thd: calibration, then a 1 MHz sine for 1 Vpp at out
 
-* 125 mV peak at the input for 0.5 V peak at out, from 8.2 us
+* 133 mV peak at the input from 8.2 us, for at least 0.5 V peak at out where the
+* gain is lowest (3.8 at 1 MHz at ff_hot and fs_hot)
 * Out moves by about 0.1 V when the DAC leaves its calibration steering at
 * done (near 6.6 us), and at ss_hot it comes within 0.1 mV of its final level
 * only at about 8 us.
-vin input_source 0 dc {vdd/2} sin({vdd/2} 0.125 1meg 8.2u 0 0)
+vin input_source 0 dc {vdd/2} sin({vdd/2} 0.133 1meg 8.2u 0 0)
 rin input_source inp 1k
 
 .include $ROOT/benches/whole_circuit.inc
