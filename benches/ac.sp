@@ -1,6 +1,4 @@
 rimcalamp ac: closed-loop bandwidth and loop stability after a DC trim search
-* The leaf cells are wired as in rimcalamp_analog, with a Tian probe between
-* the output diamond and Rf.
 
 * supplies and reference
 vdda vdda 0 {vdd}
@@ -12,32 +10,10 @@ rref vrefs vref 1
 vin ins 0 {vdd/2} ac 0
 rin ins inp 1k
 
-* the top, probe inserted
-xbias icfoa idac icomp vdda 0 rimcalamp_bias
-xswitch inp y vref calh calh_b vdda 0 rimcalamp_calswitch
-xcore y inm out z icfoa vdda 0 rimcalamp_cfoa
+* the top, Tian probe between the output diamond and the feedback network
+xtop inp inm out fbo vref cal strobe sign m0 m1 m2 m3 m4 m5 m6 m7 m8 m9 decision vdda vccd 0 rimcalamp_analog_inner
 vprobe out fbo dc 0 ac 0
 iprobe 0 fbo dc 0 ac 0
-xfeedback fbo inm vref 0 rimcalamp_feedback
-xdac z idac calh calh_b signh signh_b mh0 mh0_b mh1 mh1_b mh2 mh2_b mh3 mh3_b mh4 mh4_b
-+ mh5 mh5_b mh6 mh6_b mh7 mh7_b mh8 mh8_b mh9 mh9_b vdda 0 rimcalamp_trimdac
-xcomparator out vref icomp calh calh_b strobeh strobeh_b decisionh vdda 0 rimcalamp_comparator
-xup_cal cal calh calh_b vccd vdda 0 rimcalamp_levelup
-xup_strobe strobe strobeh strobeh_b vccd vdda 0 rimcalamp_levelup
-xup_sign sign signh signh_b vccd vdda 0 rimcalamp_levelup
-xup_m0 m0 mh0 mh0_b vccd vdda 0 rimcalamp_levelup
-xup_m1 m1 mh1 mh1_b vccd vdda 0 rimcalamp_levelup
-xup_m2 m2 mh2 mh2_b vccd vdda 0 rimcalamp_levelup
-xup_m3 m3 mh3 mh3_b vccd vdda 0 rimcalamp_levelup
-xup_m4 m4 mh4 mh4_b vccd vdda 0 rimcalamp_levelup
-xup_m5 m5 mh5 mh5_b vccd vdda 0 rimcalamp_levelup
-xup_m6 m6 mh6 mh6_b vccd vdda 0 rimcalamp_levelup
-xup_m7 m7 mh7 mh7_b vccd vdda 0 rimcalamp_levelup
-xup_m8 m8 mh8 mh8_b vccd vdda 0 rimcalamp_levelup
-xup_m9 m9 mh9 mh9_b vccd vdda 0 rimcalamp_levelup
-xdown decisionh decision vdda vccd 0 rimcalamp_leveldown
-cwz z 0 15f
-cwout out 0 20f
 
 * load
 cload out 0 2p
@@ -46,11 +22,12 @@ rload out vref 10k
 * test ports, open until the control section closes them
 * vzm carries the Z current when z is shorted for AC, which gives rx.
 iinx 0 inm dc 0 ac 0
-iinz 0 z dc 0 ac 0
-vzm z zshort dc 0
+iinz 0 xtop.z dc 0 ac 0
+vzm xtop.z zshort dc 0
 cshortz zshort 0 1f
 cshortx inm 0 1f
 
+.include $ROOT/cells/rimcalamp_analog.spice
 .include $ROOT/benches/trim_search.inc
 
 .control
@@ -82,6 +59,6 @@ alter cshortz c=1f
 alter cshortx c=1
 alter iinz acmag=1
 ac dec 1 1e5 1e7
-wrdata znode.txt v(z)
+wrdata znode.txt v(xtop.z)
 .endc
 .end
