@@ -15,7 +15,7 @@ set noaskquit
 
 * ngspice cuts trtol to 1 for a circuit with XSPICE devices; 7 is its usual value.
 set xtrtol=7
-save v(out) v(vref) v(inp) v(input_source) v(vccd) v(rst_n) v(done) v(full_scale) v(sign) v(m0) v(m1) v(m2) v(m3) v(m4) v(m5) v(m6) v(m7) v(m8) v(m9) v(xtop.xdac.ngate) v(xtop.xdac.pgate) i(vdda)
+save v(out) v(vref) v(inp) v(input_source) v(vccd) v(rst_n) v(done) v(full_scale) v(sign) v(m0) v(m1) v(m2) v(m3) v(m4) v(m5) v(m6) v(m7) v(m8) v(m9) v(xtop.xinner.xdac.ngate) v(xtop.xinner.xdac.pgate) i(vdda)
 tran 10n 8.45u
 
 * raw offset, in reset with the code at zero and Y shorted to vref
@@ -34,6 +34,16 @@ meas tran vref_idle avg v(vref) from=7.55u to=7.9u
 meas tran inp_idle avg v(inp) from=7.55u to=7.9u
 let offset_mv = 1000*abs(out_idle - vref_idle)/4
 let offset_signed_mv = 1000*(out_idle - vref_idle)/4
+
+* drift of out against vref across each window: the slope of a straight-line
+* fit times the window's length, from the first moment about the window's centre
+let offset_wave = v(out) - v(vref)
+let idle_moment_wave = (time - 7.725e-6)*offset_wave
+let step_moment_wave = (time - 8.25e-6)*offset_wave
+meas tran idle_moment integ idle_moment_wave from=7.55u to=7.9u
+meas tran step_moment integ step_moment_wave from=8.1u to=8.4u
+let idle_drift_uv = 1e6*abs(12*idle_moment/(0.35e-6)^2)
+let step_drift_uv = 1e6*abs(12*step_moment/(0.3e-6)^2)
 
 * supply current after calibration
 meas tran idd_idle avg i(vdda) from=7.55u to=7.9u
@@ -57,10 +67,10 @@ let trim_sign = sign_level gt logic_rail/2
 let full_scale = full_level gt logic_rail/2
 
 * drift of the DAC's gate lines from reset release to the idle window
-meas tran ngate_release find v(xtop.xdac.ngate) at=4u
-meas tran ngate_idle find v(xtop.xdac.ngate) at=7.5u
-meas tran pgate_release find v(xtop.xdac.pgate) at=4u
-meas tran pgate_idle find v(xtop.xdac.pgate) at=7.5u
+meas tran ngate_release find v(xtop.xinner.xdac.ngate) at=4u
+meas tran ngate_idle find v(xtop.xinner.xdac.ngate) at=7.5u
+meas tran pgate_release find v(xtop.xinner.xdac.pgate) at=4u
+meas tran pgate_idle find v(xtop.xinner.xdac.pgate) at=7.5u
 let ngate_drift_uv = 1e6*(ngate_idle - ngate_release)
 let pgate_drift_uv = 1e6*(pgate_idle - pgate_release)
 
@@ -71,6 +81,8 @@ echo "offset_signed_mv = $&offset_signed_mv"
 echo "offset_raw_mv = $&offset_raw_mv"
 echo "gain = $&gain"
 echo "idd_ma = $&idd_ma"
+echo "idle_drift_uv = $&idle_drift_uv"
+echo "step_drift_uv = $&step_drift_uv"
 echo "trim_code = $&trim_code"
 echo "trim_sign = $&trim_sign"
 echo "full_scale = $&full_scale"
