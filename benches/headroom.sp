@@ -37,19 +37,19 @@ foreach k 1 2 3
   let out_mv = 1000*(v(out) - v(vref))
   echo out_{$state}_mv = $&out_mv
   foreach device $core_nmos
-    let margin = @m.xtop.xcore.{$device}.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xtop.xcore.{$device}.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+    let margin = @m.xtop.xinner.xcore.{$device}.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xtop.xinner.xcore.{$device}.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
     echo margin_{$device}_{$state} = $&margin
   end
   foreach device $core_pmos
-    let margin = abs(@m.xtop.xcore.{$device}.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xtop.xcore.{$device}.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+    let margin = abs(@m.xtop.xinner.xcore.{$device}.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xtop.xinner.xcore.{$device}.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
     echo margin_{$device}_{$state} = $&margin
   end
   foreach device $dac_nmos
-    let margin = @m.xtop.xdac.{$device}.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xtop.xdac.{$device}.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+    let margin = @m.xtop.xinner.xdac.{$device}.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xtop.xinner.xdac.{$device}.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
     echo margin_dac_{$device}_{$state} = $&margin
   end
   foreach device $dac_pmos
-    let margin = abs(@m.xtop.xdac.{$device}.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xtop.xdac.{$device}.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+    let margin = abs(@m.xtop.xinner.xdac.{$device}.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xtop.xinner.xdac.{$device}.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
     echo margin_dac_{$device}_{$state} = $&margin
   end
 end

@@ -12,7 +12,6 @@ xinner inp inm out out vref cal strobe sign m0 m1 m2 m3 m4 m5 m6 m7 m8 m9 decisi
 xbias icfoa idac icomp vdda vss rimcalamp_bias
 xswitch inp y vref calh calh_b vdda vss rimcalamp_calswitch
 xcore y inm out z icfoa vdda vss rimcalamp_cfoa
-.include rimcalamp_cfoa_loads.inc
 xfeedback feedback_top inm vref vss rimcalamp_feedback
 xdac z idac calh calh_b signh signh_b mh0 mh0_b mh1 mh1_b mh2 mh2_b mh3 mh3_b mh4 mh4_b mh5 mh5_b mh6 mh6_b mh7 mh7_b mh8 mh8_b mh9 mh9_b vdda vss rimcalamp_trimdac
 xcomparator out vref icomp calh calh_b strobeh strobeh_b decisionh vdda vss rimcalamp_comparator
