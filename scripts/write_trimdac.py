@@ -1,34 +1,45 @@
 #!/usr/bin/env python3
-"""Write cells/rimcalamp_trimdac.spice.
+"""Write cells/rimcalamp_trimdac.spice and its loop-probe twin benches/rimcalamp_trimdac_loops.spice.
 
 Plain ngspice picks a binned model by the total width of an instance, and
 ngspice in HSPICE mode by the width of one finger, so a bit drawn as one
 device of many fingers would not ratio to its LSB in both. Every
-current-source bit is built from repeated instances of one or two unit
-fingers, and every device keeps its finger and total width in one bin.
+current-source bit is built from repeated instances of one unit, and every
+device keeps its finger and total width in one bin.
+
+The twin is the same cell with each reference loop opened between its gain
+node and the gate of its loop follower, both ends brought out as ports, for
+the stability bench.
 """
 
 import pathlib
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-OUT = pathlib.Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "cells" / "rimcalamp_trimdac.spice"
+CELL = pathlib.Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "cells" / "rimcalamp_trimdac.spice"
+TWIN = pathlib.Path(sys.argv[2]) if len(sys.argv) > 2 else ROOT / "benches" / "rimcalamp_trimdac_loops.spice"
 
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
 BITS = 10
 
-lines = []
-
-
-def fmt(x):
-    return f"{x:.4g}"
-
+# unit sources (W, L): Vdsat near 0.4 V (n) and 0.55 V (p) at ff_hot, and
+# 0.65 % (n) and 0.7 % (p) current sigma at tt from the kit's Vt mismatch
+N_UNIT = (4, 14)
+P_UNIT = (5, 12)
+# steering switch of 64 LSB (W, L, fingers, copies); long enough for a
+# gm/gds of 100 to 300, fingers shared at the drain to spare Z
+N_SWITCH = (14.4, 0.9, 2, 1)
+P_SWITCH = (14.4, 1.05, 2, 2)
 
 # model bins of the kit (um); a size on an edge picks either side
 W_EDGES = {"n": [0.42, 0.75, 1, 3, 5, 7, 15, 20, 1010],
            "p": [0.42, 0.75, 1, 3, 7, 15, 20, 1010]}
 L_EDGES = [0.5, 0.6, 0.8, 1, 2, 4, 8, 20.2]
+
+
+def fmt(x):
+    return f"{x:.4g}"
 
 
 def bin_of(x, edges):
@@ -38,227 +49,262 @@ def bin_of(x, edges):
     raise ValueError(f"size {x} on a bin edge or out of range")
 
 
-def mos(name, d, g, s, b, kind, w, l, nf=1):
-    finger = w / nf
-    if bin_of(finger, W_EDGES[kind]) != bin_of(w, W_EDGES[kind]):
-        raise ValueError(f"{name}: finger and total width in different bins")
-    bin_of(l, L_EDGES)
-    if nf == 1:
-        drains, sources = 1, 1
-    elif nf % 2 == 0:
-        drains, sources = nf // 2, nf // 2 + 1
-    else:
-        drains = sources = (nf + 1) // 2
-    area = 0.29 * finger
-    perimeter = 2 * (finger + 0.29)
-    model = NFET if kind == "n" else PFET
-    text = (f"x{name} {d} {g} {s} {b} {model} w={fmt(w)} l={fmt(l)}")
-    if nf > 1:
-        text += f" nf={nf}"
-    text += (f" ad={fmt(drains * area)} as={fmt(sources * area)}"
-             f" pd={fmt(drains * perimeter)} ps={fmt(sources * perimeter)}")
-    lines.append(text)
+class Netlist:
+    def __init__(self):
+        self.lines = []
+
+    def mos(self, name, d, g, s, b, kind, w, l, nf=1):
+        finger = w / nf
+        if bin_of(finger, W_EDGES[kind]) != bin_of(w, W_EDGES[kind]):
+            raise ValueError(f"{name}: finger and total width in different bins")
+        bin_of(l, L_EDGES)
+        if nf == 1:
+            drains, sources = 1, 1
+        elif nf % 2 == 0:
+            drains, sources = nf // 2, nf // 2 + 1
+        else:
+            drains = sources = (nf + 1) // 2
+        area = 0.29 * finger
+        perimeter = 2 * (finger + 0.29)
+        model = NFET if kind == "n" else PFET
+        text = f"x{name} {d} {g} {s} {b} {model} w={fmt(w)} l={fmt(l)}"
+        if nf > 1:
+            text += f" nf={nf}"
+        text += (f" ad={fmt(drains * area)} as={fmt(sources * area)}"
+                 f" pd={fmt(drains * perimeter)} ps={fmt(sources * perimeter)}")
+        self.lines.append(text)
+
+    def comment(self, text):
+        self.lines.append(f"* {text}")
+
+    def raw(self, text):
+        self.lines.append(text)
+
+    def blank(self):
+        self.lines.append("")
+
+    def units(self, prefix, d, g, s, b, kind, count):
+        w, l = N_UNIT if kind == "n" else P_UNIT
+        for i in range(count):
+            self.mos(f"{prefix}_{i}", d, g, s, b, kind, w, l)
+
+    def nand(self, name, out, a, b):
+        self.mos(f"{name}_pa", out, a, "vdda", "vdda", "p", 1.2, 0.5)
+        self.mos(f"{name}_pb", out, b, "vdda", "vdda", "p", 1.2, 0.5)
+        self.mos(f"{name}_na", out, a, f"{name}_mid", "vss", "n", 0.6, 0.5)
+        self.mos(f"{name}_nb", f"{name}_mid", b, "vss", "vss", "n", 0.6, 0.5)
+
+    def nor(self, name, out, a, b):
+        self.mos(f"{name}_pa", f"{name}_mid", a, "vdda", "vdda", "p", 1.2, 0.5)
+        self.mos(f"{name}_pb", out, b, f"{name}_mid", "vdda", "p", 1.2, 0.5)
+        self.mos(f"{name}_na", out, a, "vss", "vss", "n", 0.6, 0.5)
+        self.mos(f"{name}_nb", out, b, "vss", "vss", "n", 0.6, 0.5)
+
+    def ndriver(self, name, gate, inp):
+        # low input puts vcasn on the switch gate
+        self.mos(f"{name}_p", gate, inp, "vcasn", "vcasn", "p", 1.2, 0.5)
+        self.mos(f"{name}_n", gate, inp, "vss", "vss", "n", 0.6, 1.5)
+
+    def pdriver(self, name, gate, inp):
+        # high input puts vcasp on the switch gate
+        self.mos(f"{name}_n", gate, inp, "vcasp", "vss", "n", 1.2, 0.5)
+        self.mos(f"{name}_p", gate, inp, "vdda", "vdda", "p", 1.2, 2.5)
 
 
-def comment(text):
-    lines.append(f"* {text}")
+def switch_shapes(kind, k):
+    """(width, length, fingers, copies) of the switches of bit k, all at the density of the 64 LSB switch."""
+    width, length, fingers, copies = N_SWITCH if kind == "n" else P_SWITCH
+    share = copies * 2 ** (k - 6)
+    if share >= 1:
+        return width, length, fingers, int(share)
+    width = round(width * share, 3)
+    if width >= 1.1:
+        return width, length, 1, 1
+    return 1.1, round(length * 1.1 / width, 3), 1, 1
 
 
-def blank():
-    lines.append("")
+def build(twin):
+    net = Netlist()
+    name = "rimcalamp_trimdac_loops" if twin else "rimcalamp_trimdac"
+    ports = "z ibias cal cal_b sign sign_b " + " ".join(f"m{k} m{k}_b" for k in range(BITS)) + " vdda vss"
+    if twin:
+        ports += " nloop_drive nloop_follow ploop_drive ploop_follow"
+    net.raw(f"* rimcalamp trim DAC{', reference loops opened' if twin else ''}, written by scripts/write_trimdac.py")
+    net.raw(f".subckt {name} {ports}")
+    net.blank()
+
+    # loop break points; the cell ties each pair into one net
+    nfollow = "nloop_follow" if twin else "nrefdrain"
+    ndrive = "nloop_drive" if twin else "nrefdrain"
+    pfollow = "ploop_follow" if twin else "prefdrain"
+    pdrive = "ploop_drive" if twin else "prefdrain"
+
+    net.comment("reference input")
+    net.comment("four 5 uA units; l = 5 for output conductance")
+    for i in range(4):
+        net.mos(f"mib_{i}", "ibias", "ibias", "vdda", "vdda", "p", 4, 5)
+    net.comment("20 uA into the nmos reference")
+    for i in range(4):
+        net.mos(f"mpn_{i}", ndrive, "ibias", "vdda", "vdda", "p", 4, 5)
+    net.comment("10 uA for the vcasn chain")
+    for i in range(2):
+        net.mos(f"mpc_{i}", "vcasnhigh", "ibias", "vdda", "vdda", "p", 4, 5)
+    net.comment("5 uA for the dump bias, on only during calibration")
+    net.mos("mpd", "dumpfeed", "ibias", "vdda", "vdda", "p", 4, 5)
+    net.blank()
+
+    net.comment("nmos common-node level")
+    net.comment("nfloor sits a weakly inverted gate-source voltage under the units',")
+    net.comment("about their overdrive plus 0.1 V, so it tracks their Vdsat")
+    net.comment("isolated p-well with body at source, 2 uA")
+    net.mos("mwn", "vdda", "nquiet", "nfloor", "nfloor", "n", 100, 2.2)
+    net.comment("12 uA sink, nine nmos units")
+    net.units("mfs", "nfloor", "nquiet", "vss", "vss", "n", 9)
+    net.comment("bit 3's switch at 7.5 LSB, so that vcasn less a switch's Vgs is nfloor")
+    net.mos("mcn", "cn", "cn", "nfloor", "vss", "n", 1.7, 0.9)
+    net.comment("level shift matched to the follower")
+    net.mos("mln", "vcasnhigh", "vcasnhigh", "cn", "vss", "n", 2.4, 0.5, 2)
+    net.comment("follower supplies the gate charge of the switches, 10.7 uA")
+    net.mos("mfcn", "vdda", "vcasnhigh", "vcasn", "vss", "n", 2.4, 0.5, 2)
+    net.units("mvn", "vcasn", "nquiet", "vss", "vss", "n", 8)
+    net.raw("xcvn vcasn vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40")
+    net.blank()
+
+    net.comment("pmos common-node level, mirror of the nmos one")
+    net.comment("own n-well at the source, 1.3 uA")
+    net.mos("mwp", "vss", "pquiet", "pfloor", "pfloor", "p", 60, 2.2)
+    net.comment("12 uA source, nine pmos units")
+    net.units("mfsp", "pfloor", "pquiet", "vdda", "vdda", "p", 9)
+    net.comment("bit 3's switch at 8 LSB")
+    net.mos("mcp", "cp", "cp", "pfloor", "vdda", "p", *switch_shapes("p", 3)[:2])
+    net.mos("mlp", "vcasplow", "vcasplow", "cp", "cp", "p", 4.8, 0.5)
+    net.comment("10.7 uA chain sink, eight nmos units")
+    net.units("mcs", "vcasplow", "nquiet", "vss", "vss", "n", 8)
+    net.comment("follower takes the gate charge that the drivers dump, 10.7 uA")
+    net.mos("mfcp", "vss", "vcasplow", "vcasp", "vcasp", "p", 4.8, 0.5)
+    net.units("mvp", "vcasp", "pquiet", "vdda", "vdda", "p", 8)
+    net.raw("xcvp vcasp vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40")
+    net.blank()
+
+    net.comment("nmos gate line")
+    net.comment("The loop regulates a quiet copy of the gate line that carries only")
+    net.comment("the reference and bias units. The array's line is driven open loop by")
+    net.comment("a follower six times the loop's follower, so the array's channel")
+    net.comment("charge, which jumps when cells switch off or Z overloads, never")
+    net.comment("reaches the loop's integrator.")
+    net.comment("15 units at 20 uA set the LSB")
+    net.mos("mcrn", ndrive, "vcasn", "nrefcommon", "vss", "n", 3.4, 0.9)
+    net.units("mrn", "nrefcommon", "nquiet", "vss", "vss", "n", 15)
+    net.comment("loop follower and its diode load, 10 uA")
+    net.mos("mfnq", "vdda", nfollow, "nquiet", "vss", "n", 6, 1.2)
+    net.mos("mdnq", "nquiet", "nquiet", "vss", "vss", "n", 2, 2.2)
+    net.comment("array follower and load, 60 uA, for 0.15 us on the 130 pF line")
+    for i in range(6):
+        net.mos(f"mfna_{i}", "vdda", ndrive, "ngate", "vss", "n", 6, 1.2)
+        net.mos(f"mdna_{i}", "ngate", "ngate", "vss", "vss", "n", 2, 2.2)
+    net.comment("loop compensation")
+    net.raw(f"xccn {ndrive} vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50")
+    net.blank()
+
+    net.comment("pmos gate line, as the nmos one")
+    net.comment("15 nmos units on the quiet line sink the pmos reference")
+    net.units("mnm", "nsinkcommon", "nquiet", "vss", "vss", "n", 15)
+    net.mos("mcsn", pdrive, "vcasn", "nsinkcommon", "vss", "n", 3.4, 0.9)
+    net.mos("mcrp", pdrive, "vcasp", "prefcommon", "vdda", "p", 6.9, 1.05)
+    net.units("mrp", "prefcommon", "pquiet", "vdda", "vdda", "p", 15)
+    net.mos("mfpq", "vss", pfollow, "pquiet", "pquiet", "p", 12, 1.2)
+    net.mos("mdpq", "pquiet", "pquiet", "vdda", "vdda", "p", 2, 1.2)
+    for i in range(6):
+        net.mos(f"mfpa_{i}", "vss", pdrive, "pgate", "pgate", "p", 12, 1.2)
+        net.mos(f"mdpa_{i}", "pgate", "pgate", "vdda", "vdda", "p", 2, 1.2)
+    net.comment("to vdda, so that the pmos line starts off and settles from above")
+    net.raw(f"xccp vdda {pdrive} sky130_fd_pr__cap_mim_m3_1 w=50 l=50")
+    net.blank()
+
+    net.comment("dump node held near z during calibration")
+    net.mos("mdsw", "gdn", "cal_b", "dumpfeed", "vdda", "p", 1.2, 0.5)
+    net.mos("mdoff", "gdn", "cal_b", "vss", "vss", "n", 0.6, 0.5)
+    net.comment("bias chain, dumpmid near 2 V")
+    net.mos("mbn", "gdn", "gdn", "dumpmid", "vss", "n", 6, 0.5)
+    net.mos("mbp", "gdp", "gdp", "dumpmid", "dumpmid", "p", 12, 0.5)
+    net.mos("mbl", "gdp", "gdp", "vss", "vss", "n", 6, 0.5)
+    net.comment("push-pull followers, ten times the chain, for 1.8 mA either way")
+    net.mos("mdfn", "vdda", "gdn", "dump", "vss", "n", 60, 0.5, 2)
+    net.mos("mdfp", "vss", "gdp", "dump", "dump", "p", 120, 0.5, 4)
+    net.blank()
+
+    for k in reversed(range(BITS)):
+        count = 2 ** k
+        first = k == BITS - 1
+        net.comment(f"bit {k}, {count} units")
+        net.comment("select logic, minimum size" if first else "select logic")
+        net.nand(f"gns{k}", f"nsel{k}_b", "sign", f"m{k}")
+        net.nand(f"gnd{k}", f"ndump{k}_b", "cal", f"nsel{k}_b")
+        net.nor(f"gps{k}", f"psel{k}", "sign", f"m{k}_b")
+        net.nor(f"gpd{k}", f"pdump{k}", "cal_b", f"psel{k}")
+        net.comment("drivers; the weak pull-off makes the switches overlap" if first else "drivers")
+        net.ndriver(f"dnz{k}", f"nzgate{k}", f"nsel{k}_b")
+        net.ndriver(f"dnd{k}", f"ndumpgate{k}", f"ndump{k}_b")
+        net.pdriver(f"dpz{k}", f"pzgate{k}", f"psel{k}")
+        net.pdriver(f"dpd{k}", f"pdumpgate{k}", f"pdump{k}")
+        net.comment("switches, Vdsat near 0.35 V (n) and 0.45 V (p) at ff_hot" if first else "switches")
+        nw, nl, nfingers, ncopies = switch_shapes("n", k)
+        pw, pl, pfingers, pcopies = switch_shapes("p", k)
+        for i in range(ncopies):
+            net.mos(f"snz{k}_{i}", "z", f"nzgate{k}", f"ncommon{k}", "vss", "n", nw, nl, nfingers)
+            net.mos(f"snd{k}_{i}", "dump", f"ndumpgate{k}", f"ncommon{k}", "vss", "n", nw, nl, nfingers)
+        for i in range(pcopies):
+            net.mos(f"spz{k}_{i}", "z", f"pzgate{k}", f"pcommon{k}", "vdda", "p", pw, pl, pfingers)
+            net.mos(f"spd{k}_{i}", "dump", f"pdumpgate{k}", f"pcommon{k}", "vdda", "p", pw, pl, pfingers)
+        net.comment("clamps, off in use; a rising gate line pumps a floating common node" if first else "clamps")
+        clamp = {9: 8, 8: 4, 7: 2}.get(k, 1.2)
+        net.mos(f"kn{k}", "vss", "vcasn", f"ncommon{k}", "vdda", "p", clamp, 0.5)
+        net.mos(f"kp{k}", "vdda", "vcasp", f"pcommon{k}", "vss", "n", clamp, 0.5)
+        net.comment("sources" if not first else "sources, one instance a unit")
+        net.units(f"csn{k}", f"ncommon{k}", "ngate", "vss", "vss", "n", count)
+        net.units(f"csp{k}", f"pcommon{k}", "pgate", "vdda", "vdda", "p", count)
+        net.blank()
+
+    net.comment("half LSB, two units in series, to z only after calibration")
+    net.mos("knh", "vss", "vcasn", "nhalfcommon", "vdda", "p", 1.2, 0.5)
+    net.mos("kph", "vdda", "vcasp", "phalfcommon", "vss", "n", 1.2, 0.5)
+    net.nand("gnh", "nhalf_b", "cal_b", "sign")
+    net.ndriver("dnh", "nhalfgate", "nhalf_b")
+    net.mos("snh", "z", "nhalfgate", "nhalfcommon", "vss", "n", 0.6, 4.8)
+    net.mos("csnh_0", "nhalfcommon", "ngate", "nhalfmid", "vss", "n", *N_UNIT)
+    net.mos("csnh_1", "nhalfmid", "ngate", "vss", "vss", "n", *N_UNIT)
+    net.nor("gph", "phalf", "cal", "sign")
+    net.pdriver("dph", "phalfgate", "phalf")
+    net.mos("sph", "z", "phalfgate", "phalfcommon", "vdda", "p", 0.6, 2.7)
+    net.mos("csph_0", "phalfcommon", "pgate", "phalfmid", "vdda", "p", *P_UNIT)
+    net.mos("csph_1", "phalfmid", "pgate", "vdda", "vdda", "p", *P_UNIT)
+    net.blank()
+
+    net.comment("wiring")
+    net.raw("* wire, 200 um along the switch row")
+    net.raw("cwz z vss 30f")
+    net.raw("* wire, 200 um")
+    net.raw("cwd dump vss 30f")
+    net.raw("* wire, 5 mm through each array")
+    net.raw("cwng ngate vss 750f")
+    net.raw("cwpg pgate vss 750f")
+    net.raw("* wire, 400 um along the drivers")
+    net.raw("cwvn vcasn vss 60f")
+    net.raw("cwvp vcasp vss 60f")
+    net.raw("cwsg sign vss 60f")
+    net.raw("cwcl cal vss 60f")
+    net.raw("cwcb cal_b vss 60f")
+    net.raw("* wire, 200 um, and the isolated p-well's junction")
+    net.raw("cwnf nfloor vss 60f")
+    net.raw("cwpf pfloor vss 30f")
+    for k in range(5, BITS):
+        um = 2 ** (k - 5) * 130
+        net.raw(f"* wire, {um} um through the array")
+        net.raw(f"cwnc{k} ncommon{k} vss {um * 0.15:g}f")
+        net.raw(f"cwpc{k} pcommon{k} vss {um * 0.15:g}f")
+    net.raw(f".ends {name}")
+    return "\n".join(net.lines) + "\n"
 
 
-def units(prefix, d, g, s, b, kind, count, l):
-    """count unit fingers of 1.2 um as pairs, plus one single finger if odd."""
-    pairs, single = divmod(count, 2)
-    for i in range(pairs):
-        mos(f"{prefix}_{i}", d, g, s, b, kind, 2.4, l, 2)
-    if single:
-        mos(f"{prefix}_{pairs}", d, g, s, b, kind, 1.2, l)
-
-
-def nand(name, out, a, b):
-    mos(f"{name}_pa", out, a, "vdda", "vdda", "p", 1.2, 0.5)
-    mos(f"{name}_pb", out, b, "vdda", "vdda", "p", 1.2, 0.5)
-    mos(f"{name}_na", out, a, f"{name}_mid", "vss", "n", 0.6, 0.5)
-    mos(f"{name}_nb", f"{name}_mid", b, "vss", "vss", "n", 0.6, 0.5)
-
-
-def nor(name, out, a, b):
-    mos(f"{name}_pa", f"{name}_mid", a, "vdda", "vdda", "p", 1.2, 0.5)
-    mos(f"{name}_pb", out, b, f"{name}_mid", "vdda", "p", 1.2, 0.5)
-    mos(f"{name}_na", out, a, "vss", "vss", "n", 0.6, 0.5)
-    mos(f"{name}_nb", out, b, "vss", "vss", "n", 0.6, 0.5)
-
-
-def ndriver(name, gate, inp):
-    # low input puts vcasn on the switch gate
-    mos(f"{name}_p", gate, inp, "vcasn", "vcasn", "p", 1.2, 0.5)
-    mos(f"{name}_n", gate, inp, "vss", "vss", "n", 0.6, 1.5)
-
-
-def pdriver(name, gate, inp):
-    # high input puts vcasp on the switch gate
-    mos(f"{name}_n", gate, inp, "vcasp", "vss", "n", 1.2, 0.5)
-    mos(f"{name}_p", gate, inp, "vdda", "vdda", "p", 1.2, 2.5)
-
-
-# switch of bit k: (width, length, fingers, count) at one density, 64 LSB
-# per 2.4/0.5 pair, so that every common node sits at the same voltage
-def switch_shape(k):
-    if k >= 6:
-        return 2.4, 0.5, 2, 2 ** (k - 6)
-    if k == 5:
-        return 1.2, 0.5, 1, 1
-    return 1.2, {4: 0.95, 3: 1.9, 2: 3.8, 1: 7.6, 0: 15}[k], 1, 1
-
-
-N_L = 16
-P_L = 12
-
-lines.append("* rimcalamp trim DAC, written by scripts/write_trimdac.py")
-lines.append(".subckt rimcalamp_trimdac z ibias cal cal_b sign sign_b "
-             + " ".join(f"m{k} m{k}_b" for k in range(BITS)) + " vdda vss")
-blank()
-
-comment("reference input")
-comment("four 5 uA units; l = 5 for output conductance")
-for i in range(4):
-    mos(f"mib_{i}", "ibias", "ibias", "vdda", "vdda", "p", 4, 5)
-comment("20 uA into the nmos reference")
-for i in range(4):
-    mos(f"mpn_{i}", "nrefdrain", "ibias", "vdda", "vdda", "p", 4, 5)
-comment("5 uA for the vcasn chain")
-mos("mpc", "vcasnhigh", "ibias", "vdda", "vdda", "p", 4, 5)
-comment("5 uA for the dump bias, on only during calibration")
-mos("mpd", "dumpfeed", "ibias", "vdda", "vdda", "p", 4, 5)
-blank()
-
-comment("cascode biases")
-comment("common nodes near 1 V, where the unit's gds is 1.2 %/V")
-mos("mxn", "xn", "xn", "vss", "vss", "n", 10, 5)
-comment("switch density")
-mos("mcn", "cn", "cn", "xn", "vss", "n", 0.6, 2.1)
-comment("level shift matched to the follower")
-mos("mln", "vcasnhigh", "vcasnhigh", "cn", "vss", "n", 2.4, 0.5, 2)
-comment("follower supplies the gate charge of the switches")
-mos("mfcn", "vdda", "vcasnhigh", "vcasn", "vss", "n", 2.4, 0.5, 2)
-comment("5.3 uA follower load, four nmos units")
-units("mvn", "vcasn", "ngate", "vss", "vss", "n", 4, N_L)
-comment("pmos common nodes 1.2 V under vdda")
-mos("mxp", "xp", "xp", "vdda", "vdda", "p", 60, 3, 2)
-comment("switch density and length")
-mos("mcp", "vcasp", "vcasp", "xp", "vdda", "p", 0.6, 0.5)
-comment("21 uA sink, sixteen nmos units; it takes the gate charge the drivers dump")
-units("mvs", "vcasp", "ngate", "vss", "vss", "n", 16, N_L)
-comment("decoupling against the switch drivers")
-lines.append("xcvn vcasn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22")
-lines.append("xcvp vcasp vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45")
-blank()
-
-comment("nmos gate line")
-comment("15 units at 20 uA set the LSB")
-mos("mcrn", "nrefdrain", "vcasn", "nrefcommon", "vss", "n", 0.6, 0.5)
-units("mrn", "nrefcommon", "ngate", "vss", "vss", "n", 15, N_L)
-comment("follower drives the 45 pF line so that it settles within 1 us")
-mos("mfn", "vdda", "nrefdrain", "ngate", "vss", "n", 14.4, 1.2, 2)
-comment("follower load, about 35 uA")
-mos("mdn", "ngate", "ngate", "vss", "vss", "n", 4.2, 2.5)
-comment("loop compensation, zero near the follower pole")
-lines.append("xrzn nrefdrain nzero vss sky130_fd_pr__res_high_po w=1.41 l=87")
-lines.append("xccn nzero vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32")
-blank()
-
-comment("pmos gate line")
-comment("15 nmos units sink the pmos reference")
-units("mnm", "nsinkcommon", "ngate", "vss", "vss", "n", 15, N_L)
-mos("mcsn", "prefdrain", "vcasn", "nsinkcommon", "vss", "n", 0.6, 0.5)
-mos("mcrp", "prefdrain", "vcasp", "prefcommon", "vdda", "p", 0.6, 0.5)
-units("mrp", "prefcommon", "pgate", "vdda", "vdda", "p", 15, P_L)
-comment("follower and its load, as on the nmos side")
-mos("mfp", "vss", "prefdrain", "pgate", "pgate", "p", 44, 1.2, 2)
-mos("mdp", "pgate", "pgate", "vdda", "vdda", "p", 4.2, 1.2)
-lines.append("xrzp prefdrain pzero vss sky130_fd_pr__res_high_po w=1.41 l=174")
-comment("to vdda, so that the pmos line starts off and settles from above")
-lines.append("xccp vdda pzero sky130_fd_pr__cap_mim_m3_1 w=23 l=23")
-blank()
-
-comment("dump node held near z during calibration")
-mos("mdsw", "gdn", "cal_b", "dumpfeed", "vdda", "p", 1.2, 0.5)
-mos("mdoff", "gdn", "cal_b", "vss", "vss", "n", 0.6, 0.5)
-comment("bias chain, dumpmid near 2 V")
-mos("mbn", "gdn", "gdn", "dumpmid", "vss", "n", 6, 0.5)
-mos("mbp", "gdp", "gdp", "dumpmid", "dumpmid", "p", 12, 0.5)
-mos("mbl", "gdp", "gdp", "vss", "vss", "n", 6, 0.5)
-comment("push-pull followers, ten times the chain, for 1.8 mA either way")
-mos("mdfn", "vdda", "gdn", "dump", "vss", "n", 60, 0.5, 2)
-mos("mdfp", "vss", "gdp", "dump", "dump", "p", 120, 0.5, 4)
-blank()
-
-for k in reversed(range(BITS)):
-    count = 2 ** k
-    width, length, fingers, copies = switch_shape(k)
-    first = k == BITS - 1
-    comment(f"bit {k}, {count} units")
-    comment("select logic, minimum size" if first else "select logic")
-    nand(f"gns{k}", f"nsel{k}_b", "sign", f"m{k}")
-    nand(f"gnd{k}", f"ndump{k}_b", "cal", f"nsel{k}_b")
-    nor(f"gps{k}", f"psel{k}", "sign", f"m{k}_b")
-    nor(f"gpd{k}", f"pdump{k}", "cal_b", f"psel{k}")
-    comment("drivers; the weak pull-off makes the switches overlap" if first else "drivers")
-    ndriver(f"dnz{k}", f"nzgate{k}", f"nsel{k}_b")
-    ndriver(f"dnd{k}", f"ndumpgate{k}", f"ndump{k}_b")
-    pdriver(f"dpz{k}", f"pzgate{k}", f"psel{k}")
-    pdriver(f"dpd{k}", f"pdumpgate{k}", f"pdump{k}")
-    comment("switches, about 0.5 V overdrive" if first else "switches")
-    for i in range(copies):
-        mos(f"snz{k}_{i}", "z", f"nzgate{k}", f"ncommon{k}", "vss", "n", width, length, fingers)
-        mos(f"snd{k}_{i}", "dump", f"ndumpgate{k}", f"ncommon{k}", "vss", "n", width, length, fingers)
-        mos(f"spz{k}_{i}", "z", f"pzgate{k}", f"pcommon{k}", "vdda", "p", width, length, fingers)
-        mos(f"spd{k}_{i}", "dump", f"pdumpgate{k}", f"pcommon{k}", "vdda", "p", width, length, fingers)
-    comment("clamps, off in use; a rising gate line pumps a floating common node" if first else "clamps")
-    clamp = {9: 8, 8: 4, 7: 2}.get(k, 1.2)
-    mos(f"kn{k}", "vss", "vcasn", f"ncommon{k}", "vdda", "p", clamp, 0.5)
-    mos(f"kp{k}", "vdda", "vcasp", f"pcommon{k}", "vss", "n", clamp, 0.5)
-    comment("sources, units of 1.2/16 and 1.2/12 for about 0.55 % sigma" if first else "sources")
-    units(f"csn{k}", f"ncommon{k}", "ngate", "vss", "vss", "n", count, N_L)
-    units(f"csp{k}", f"pcommon{k}", "pgate", "vdda", "vdda", "p", count, P_L)
-    blank()
-
-comment("half LSB, two units in series, to z only after calibration")
-mos("knh", "vss", "vcasn", "nhalfcommon", "vdda", "p", 1.2, 0.5)
-mos("kph", "vdda", "vcasp", "phalfcommon", "vss", "n", 1.2, 0.5)
-nand("gnh", "nhalf_b", "cal_b", "sign")
-ndriver("dnh", "nhalfgate", "nhalf_b")
-mos("snh", "z", "nhalfgate", "nhalfcommon", "vss", "n", 0.6, 12)
-mos("csnh_0", "nhalfcommon", "ngate", "nhalfmid", "vss", "n", 1.2, N_L)
-mos("csnh_1", "nhalfmid", "ngate", "vss", "vss", "n", 1.2, N_L)
-nor("gph", "phalf", "cal", "sign")
-pdriver("dph", "phalfgate", "phalf")
-mos("sph", "z", "phalfgate", "phalfcommon", "vdda", "p", 0.6, 12)
-mos("csph_0", "phalfcommon", "pgate", "phalfmid", "vdda", "p", 1.2, P_L)
-mos("csph_1", "phalfmid", "pgate", "vdda", "vdda", "p", 1.2, P_L)
-blank()
-
-comment("wiring")
-lines.append("* wire, 100 um along the switch row")
-lines.append("cwz z vss 15f")
-lines.append("* wire, 200 um")
-lines.append("cwd dump vss 30f")
-lines.append("* wire, 2 mm through each array")
-lines.append("cwng ngate vss 300f")
-lines.append("cwpg pgate vss 300f")
-lines.append("* wire, 400 um along the drivers")
-lines.append("cwvn vcasn vss 60f")
-lines.append("cwvp vcasp vss 60f")
-lines.append("cwsg sign vss 60f")
-lines.append("cwcl cal vss 60f")
-lines.append("cwcb cal_b vss 60f")
-for k in range(5, BITS):
-    um = 2 ** (k - 5) * 60
-    lines.append(f"* wire, {um} um through the array")
-    lines.append(f"cwnc{k} ncommon{k} vss {um * 0.15:g}f")
-    lines.append(f"cwpc{k} pcommon{k} vss {um * 0.15:g}f")
-lines.append(".ends rimcalamp_trimdac")
-
-OUT.write_text("\n".join(lines) + "\n")
+CELL.write_text(build(twin=False))
+TWIN.write_text(build(twin=True))
