@@ -15,7 +15,7 @@ set noaskquit
 
 * ngspice cuts trtol to 1 for a circuit with XSPICE devices; 7 is its usual value.
 set xtrtol=7
-save v(out) v(vref) v(inp) v(input_source) v(vccd) v(rst_n) v(done) v(full_scale) v(sign) v(m0) v(m1) v(m2) v(m3) v(m4) v(m5) v(m6) v(m7) v(m8) v(m9) v(xtop.xinner.xdac.ngate) v(xtop.xinner.xdac.pgate) i(vdda)
+save v(out) v(vref) v(inp) v(input_source) v(vccd) v(rst_n) v(done) v(full_scale) v(sign) v(m0) v(m1) v(m2) v(m3) v(m4) v(m5) v(m6) v(m7) v(m8) v(m9) v(xtop.xinner.xdac.xinner.ngate) v(xtop.xinner.xdac.xinner.pgate) i(vdda)
 tran 10n 8.45u
 
 * raw offset, in reset with the code at zero and Y shorted to vref
@@ -67,10 +67,10 @@ let trim_sign = sign_level gt logic_rail/2
 let full_scale = full_level gt logic_rail/2
 
 * drift of the DAC's gate lines from reset release to the idle window
-meas tran ngate_release find v(xtop.xinner.xdac.ngate) at=4u
-meas tran ngate_idle find v(xtop.xinner.xdac.ngate) at=7.5u
-meas tran pgate_release find v(xtop.xinner.xdac.pgate) at=4u
-meas tran pgate_idle find v(xtop.xinner.xdac.pgate) at=7.5u
+meas tran ngate_release find v(xtop.xinner.xdac.xinner.ngate) at=4u
+meas tran ngate_idle find v(xtop.xinner.xdac.xinner.ngate) at=7.5u
+meas tran pgate_release find v(xtop.xinner.xdac.xinner.pgate) at=4u
+meas tran pgate_idle find v(xtop.xinner.xdac.xinner.pgate) at=7.5u
 let ngate_drift_uv = 1e6*(ngate_idle - ngate_release)
 let pgate_drift_uv = 1e6*(pgate_idle - pgate_release)
 

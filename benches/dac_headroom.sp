@@ -60,7 +60,7 @@ set nid = ".msky130_fd_pr__nfet_g5v0d10v5[id]"
 set pvds = ".msky130_fd_pr__pfet_g5v0d10v5[vds]"
 set pvdsat = ".msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 set pid = ".msky130_fd_pr__pfet_g5v0d10v5[id]"
-set prefix = "@m.xdac.x"
+set prefix = "@m.xdac.xinner.x"
 * One cell of each bit, and the top unit of each half-LSB stack. Dump
 * switches count only in calibration, when they conduct.
 set ndevices = ( csn9_0 csn8_0 csn7_0 csn6_0 csn5_0 csn4_0 csn3_0 csn2_0 csn1_0 csn0_0 csnh_0 snz9_0 snz8_0 snz7_0 snz6_0 snz5_0 snz4_0 snz3_0 snz2_0 snz1_0 snz0_0 snh snd9_0 snd8_0 snd7_0 snd6_0 snd5_0 snd4_0 snd3_0 snd2_0 snd1_0 snd0_0 )
@@ -93,11 +93,11 @@ foreach state $states
   foreach name $pdevices
     save $prefix$name$pvds $prefix$name$pvdsat $prefix$name$pid
   end
-  save i(vz) v(vdda) v(xdac.nfloor) v(xdac.pfloor)
+  save i(vz) v(vdda) v(xdac.xinner.nfloor) v(xdac.xinner.pfloor)
   dc vz 1.0 3.2 0.1
 
   * a device conducts if it carries a tenth of an LSB
-  let lsb = abs(@m.xdac.xcsn0_0.msky130_fd_pr__nfet_g5v0d10v5[id][11]) + abs(@m.xdac.xcsp0_0.msky130_fd_pr__pfet_g5v0d10v5[id][11])
+  let lsb = abs(@m.xdac.xinner.xcsn0_0.msky130_fd_pr__nfet_g5v0d10v5[id][11]) + abs(@m.xdac.xinner.xcsp0_0.msky130_fd_pr__pfet_g5v0d10v5[id][11])
   let floor = lsb/10
   let state_worst = 10
   set worst_device = none
@@ -131,8 +131,8 @@ foreach state $states
   let current_ua = 1e6*current[middle]
   let change_pct = 100*(current[last] - current[0])/abs(current[middle])
   let rout_mohm = abs(2.2/(current[last] - current[0]))/1e6
-  let nfloor = v(xdac.nfloor)[middle]
-  let pfloor_drop = v(vdda)[middle] - v(xdac.pfloor)[middle]
+  let nfloor = v(xdac.xinner.nfloor)[middle]
+  let pfloor_drop = v(vdda)[middle] - v(xdac.xinner.pfloor)[middle]
   echo "current_ua_$state = $&current_ua"
   echo "change_pct_$state = $&change_pct"
   echo "rout_mohm_$state = $&rout_mohm"

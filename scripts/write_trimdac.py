@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write cells/rimcalamp_trimdac.spice and its loop-probe twin benches/rimcalamp_trimdac_loops.spice.
+"""Write cells/rimcalamp_trimdac.spice.
 
 Plain ngspice picks a binned model by the total width of an instance, and
 ngspice in HSPICE mode by the width of one finger, so a bit drawn as one
@@ -7,9 +7,9 @@ device of many fingers would not ratio to its LSB in both. Every
 current-source bit is built from repeated instances of one unit, and every
 device keeps its finger and total width in one bin.
 
-The twin is the same cell with each reference loop opened between its gain
-node and the gate of its loop follower, both ends brought out as ports, for
-the stability bench.
+The devices sit in rimcalamp_trimdac_inner, whose reference loops are open
+between each gain node and the gate of its loop follower, with both ends as
+ports. rimcalamp_trimdac closes them, and the stability bench probes there.
 """
 
 import pathlib
@@ -17,7 +17,6 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CELL = pathlib.Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "cells" / "rimcalamp_trimdac.spice"
-TWIN = pathlib.Path(sys.argv[2]) if len(sys.argv) > 2 else ROOT / "benches" / "rimcalamp_trimdac_loops.spice"
 
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
@@ -31,6 +30,9 @@ P_UNIT = (5, 12)
 # gm/gds of 100 to 300, fingers shared at the drain to spare Z
 N_SWITCH = (14.4, 0.9, 2, 1)
 P_SWITCH = (14.4, 1.05, 2, 2)
+
+# copies of the loop follower that drive each array's gate line
+ARRAY_FOLLOWERS = 30
 
 # model bins of the kit (um); a size on an edge picks either side
 W_EDGES = {"n": [0.42, 0.75, 1, 3, 5, 7, 15, 20, 1010],
@@ -123,21 +125,12 @@ def switch_shapes(kind, k):
     return 1.1, round(length * 1.1 / width, 3), 1, 1
 
 
-def build(twin):
+def build():
     net = Netlist()
-    name = "rimcalamp_trimdac_loops" if twin else "rimcalamp_trimdac"
     ports = "z ibias cal cal_b sign sign_b " + " ".join(f"m{k} m{k}_b" for k in range(BITS)) + " vdda vss"
-    if twin:
-        ports += " nloop_drive nloop_follow ploop_drive ploop_follow"
-    net.raw(f"* rimcalamp trim DAC{', reference loops opened' if twin else ''}, written by scripts/write_trimdac.py")
-    net.raw(f".subckt {name} {ports}")
+    net.raw("* rimcalamp trim DAC, written by scripts/write_trimdac.py")
+    net.raw(f".subckt rimcalamp_trimdac_inner {ports} ndrive nfollow pdrive pfollow")
     net.blank()
-
-    # loop break points; the cell ties each pair into one net
-    nfollow = "nloop_follow" if twin else "nrefdrain"
-    ndrive = "nloop_drive" if twin else "nrefdrain"
-    pfollow = "ploop_follow" if twin else "prefdrain"
-    pdrive = "ploop_drive" if twin else "prefdrain"
 
     net.comment("reference input")
     net.comment("four 5 uA units; l = 5 for output conductance")
@@ -145,7 +138,7 @@ def build(twin):
         net.mos(f"mib_{i}", "ibias", "ibias", "vdda", "vdda", "p", 4, 5)
     net.comment("20 uA into the nmos reference")
     for i in range(4):
-        net.mos(f"mpn_{i}", ndrive, "ibias", "vdda", "vdda", "p", 4, 5)
+        net.mos(f"mpn_{i}", "ndrive", "ibias", "vdda", "vdda", "p", 4, 5)
     net.comment("10 uA for the vcasn chain")
     for i in range(2):
         net.mos(f"mpc_{i}", "vcasnhigh", "ibias", "vdda", "vdda", "p", 4, 5)
@@ -193,32 +186,36 @@ def build(twin):
     net.comment("charge, which jumps when cells switch off or Z overloads, never")
     net.comment("reaches the loop's integrator.")
     net.comment("15 units at 20 uA set the LSB")
-    net.mos("mcrn", ndrive, "vcasn", "nrefcommon", "vss", "n", 3.4, 0.9)
+    net.mos("mcrn", "ndrive", "vcasn", "nrefcommon", "vss", "n", 3.4, 0.9)
     net.units("mrn", "nrefcommon", "nquiet", "vss", "vss", "n", 15)
-    net.comment("loop follower and its diode load, 10 uA")
-    net.mos("mfnq", "vdda", nfollow, "nquiet", "vss", "n", 6, 1.2)
-    net.mos("mdnq", "nquiet", "nquiet", "vss", "vss", "n", 2, 2.2)
-    net.comment("array follower and load, 60 uA, for 0.15 us on the 130 pF line")
-    for i in range(6):
-        net.mos(f"mfna_{i}", "vdda", ndrive, "ngate", "vss", "n", 6, 1.2)
+    net.comment("loop follower and its diode loads, three copies, so that the pole")
+    net.comment("of the 55 units on the quiet line sits well above the loop's crossover")
+    for i in range(3):
+        net.mos(f"mfnq_{i}", "vdda", "nfollow", "nquiet", "vss", "n", 6, 1.2)
+        net.mos(f"mdnq_{i}", "nquiet", "nquiet", "vss", "vss", "n", 2, 2.2)
+    net.comment("array follower, 30 copies of the loop's, about 130 uA at tt")
+    net.comment("It pulls the 170 pF line back within 0.1 us after an overload of Z")
+    net.comment("has pushed the cells into triode and kicked the line through Cgd.")
+    for i in range(ARRAY_FOLLOWERS):
+        net.mos(f"mfna_{i}", "vdda", "ndrive", "ngate", "vss", "n", 6, 1.2)
         net.mos(f"mdna_{i}", "ngate", "ngate", "vss", "vss", "n", 2, 2.2)
     net.comment("loop compensation")
-    net.raw(f"xccn {ndrive} vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50")
+    net.raw("xccn ndrive vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50")
     net.blank()
 
     net.comment("pmos gate line, as the nmos one")
     net.comment("15 nmos units on the quiet line sink the pmos reference")
     net.units("mnm", "nsinkcommon", "nquiet", "vss", "vss", "n", 15)
-    net.mos("mcsn", pdrive, "vcasn", "nsinkcommon", "vss", "n", 3.4, 0.9)
-    net.mos("mcrp", pdrive, "vcasp", "prefcommon", "vdda", "p", 6.9, 1.05)
+    net.mos("mcsn", "pdrive", "vcasn", "nsinkcommon", "vss", "n", 3.4, 0.9)
+    net.mos("mcrp", "pdrive", "vcasp", "prefcommon", "vdda", "p", 6.9, 1.05)
     net.units("mrp", "prefcommon", "pquiet", "vdda", "vdda", "p", 15)
-    net.mos("mfpq", "vss", pfollow, "pquiet", "pquiet", "p", 12, 1.2)
+    net.mos("mfpq", "vss", "pfollow", "pquiet", "pquiet", "p", 12, 1.2)
     net.mos("mdpq", "pquiet", "pquiet", "vdda", "vdda", "p", 2, 1.2)
-    for i in range(6):
-        net.mos(f"mfpa_{i}", "vss", pdrive, "pgate", "pgate", "p", 12, 1.2)
+    for i in range(ARRAY_FOLLOWERS):
+        net.mos(f"mfpa_{i}", "vss", "pdrive", "pgate", "pgate", "p", 12, 1.2)
         net.mos(f"mdpa_{i}", "pgate", "pgate", "vdda", "vdda", "p", 2, 1.2)
     net.comment("to vdda, so that the pmos line starts off and settles from above")
-    net.raw(f"xccp vdda {pdrive} sky130_fd_pr__cap_mim_m3_1 w=50 l=50")
+    net.raw("xccp vdda pdrive sky130_fd_pr__cap_mim_m3_1 w=50 l=50")
     net.blank()
 
     net.comment("dump node held near z during calibration")
@@ -302,9 +299,13 @@ def build(twin):
         net.raw(f"* wire, {um} um through the array")
         net.raw(f"cwnc{k} ncommon{k} vss {um * 0.15:g}f")
         net.raw(f"cwpc{k} pcommon{k} vss {um * 0.15:g}f")
-    net.raw(f".ends {name}")
+    net.raw(".ends rimcalamp_trimdac_inner")
+    net.blank()
+    net.comment("the cell, with its reference loops closed")
+    net.raw(f".subckt rimcalamp_trimdac {ports}")
+    net.raw(f"xinner {ports} nrefdrain nrefdrain prefdrain prefdrain rimcalamp_trimdac_inner")
+    net.raw(".ends rimcalamp_trimdac")
     return "\n".join(net.lines) + "\n"
 
 
-CELL.write_text(build(twin=False))
-TWIN.write_text(build(twin=True))
+CELL.write_text(build())
