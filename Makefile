@@ -41,11 +41,11 @@ signoff: rtl layout
 # records outside CI, kept in doc/crossings.rst
 headroom: rtl
 	mkdir -p build/records
-	signoff sim $(RECORDS) headroom --corner $(CORNERS) --at vdd=4.5 --schematic --samples 0 -j $(JOBS) --out build/records/headroom > build/records/headroom.log 2>&1; status=$$?; cat build/records/headroom.log; exit $$status
+	signoff sim $(RECORDS) headroom dac_headroom --corner $(CORNERS) --at vdd=4.5 --schematic --samples 0 -j $(JOBS) --out build/records/headroom > build/records/headroom.log 2>&1; status=$$?; cat build/records/headroom.log; exit $$status
 
 crossings: rtl
 	mkdir -p build/records
-	signoff sim $(RECORDS) ac bias trim cal --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/records/crossings > build/records/crossings.log 2>&1; status=$$?; cat build/records/crossings.log; exit $$status
+	signoff sim $(RECORDS) ac bias trim dac_loops cal --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/records/crossings > build/records/crossings.log 2>&1; status=$$?; cat build/records/crossings.log; exit $$status
 
 test: rtl unit signoff
 

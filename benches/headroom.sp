@@ -45,11 +45,11 @@ foreach k 1 2 3
     echo margin_{$device}_{$state} = $&margin
   end
   foreach device $dac_nmos
-    let margin = @m.xtop.xinner.xdac.{$device}.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xtop.xinner.xdac.{$device}.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+    let margin = @m.xtop.xinner.xdac.xinner.{$device}.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xtop.xinner.xdac.xinner.{$device}.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
     echo margin_dac_{$device}_{$state} = $&margin
   end
   foreach device $dac_pmos
-    let margin = abs(@m.xtop.xinner.xdac.{$device}.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xtop.xinner.xdac.{$device}.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+    let margin = abs(@m.xtop.xinner.xdac.xinner.{$device}.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xtop.xinner.xdac.xinner.{$device}.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
     echo margin_dac_{$device}_{$state} = $&margin
   end
 end
