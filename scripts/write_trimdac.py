@@ -2,10 +2,11 @@
 """Write cells/rimcalamp_trimdac.spice.
 
 Plain ngspice picks a binned model by the total width of an instance, and
-ngspice in HSPICE mode by the width of one finger, so a bit drawn as one
-device of many fingers would not ratio to its LSB in both. Every
-current-source bit is built from repeated instances of one unit, and every
-device keeps its finger and total width in one bin.
+ngspice in HSPICE mode, which signoff runs, by the width of one finger.
+Every current-source bit is built from repeated instances of four unit
+fingers (the two smallest bits from one instance of one and two), so that a
+bit ratios to its LSB in HSPICE mode, and each group of four draws its own
+mismatch. Every other device keeps its finger and total width in one bin.
 
 The devices sit in rimcalamp_trimdac_inner, whose reference loops are open
 between each gain node and the gate of its loop follower, with both ends as
@@ -32,7 +33,7 @@ N_SWITCH = (14.4, 0.9, 2, 1)
 P_SWITCH = (14.4, 1.05, 2, 2)
 
 # copies of the loop follower that drive each array's gate line
-ARRAY_FOLLOWERS = 30
+ARRAY_FOLLOWERS = 45
 
 # model bins of the kit (um); a size on an edge picks either side
 W_EDGES = {"n": [0.42, 0.75, 1, 3, 5, 7, 15, 20, 1010],
@@ -55,9 +56,9 @@ class Netlist:
     def __init__(self):
         self.lines = []
 
-    def mos(self, name, d, g, s, b, kind, w, l, nf=1):
+    def mos(self, name, d, g, s, b, kind, w, l, nf=1, group=False):
         finger = w / nf
-        if bin_of(finger, W_EDGES[kind]) != bin_of(w, W_EDGES[kind]):
+        if not group and bin_of(finger, W_EDGES[kind]) != bin_of(w, W_EDGES[kind]):
             raise ValueError(f"{name}: finger and total width in different bins")
         bin_of(l, L_EDGES)
         if nf == 1:
@@ -89,6 +90,13 @@ class Netlist:
         w, l = N_UNIT if kind == "n" else P_UNIT
         for i in range(count):
             self.mos(f"{prefix}_{i}", d, g, s, b, kind, w, l)
+
+    def array(self, prefix, d, g, s, b, kind, count):
+        """count unit fingers, in instances of four where there are four."""
+        w, l = N_UNIT if kind == "n" else P_UNIT
+        fingers = min(count, 4)
+        for i in range(count // fingers):
+            self.mos(f"{prefix}_{i}", d, g, s, b, kind, fingers * w, l, fingers, group=True)
 
     def nand(self, name, out, a, b):
         self.mos(f"{name}_pa", out, a, "vdda", "vdda", "p", 1.2, 0.5)
@@ -257,9 +265,9 @@ def build():
         clamp = {9: 8, 8: 4, 7: 2}.get(k, 1.2)
         net.mos(f"kn{k}", "vss", "vcasn", f"ncommon{k}", "vdda", "p", clamp, 0.5)
         net.mos(f"kp{k}", "vdda", "vcasp", f"pcommon{k}", "vss", "n", clamp, 0.5)
-        net.comment("sources" if not first else "sources, one instance a unit")
-        net.units(f"csn{k}", f"ncommon{k}", "ngate", "vss", "vss", "n", count)
-        net.units(f"csp{k}", f"pcommon{k}", "pgate", "vdda", "vdda", "p", count)
+        net.comment("sources" if not first else "sources, in instances of four unit fingers")
+        net.array(f"csn{k}", f"ncommon{k}", "ngate", "vss", "vss", "n", count)
+        net.array(f"csp{k}", f"pcommon{k}", "pgate", "vdda", "vdda", "p", count)
         net.blank()
 
     net.comment("half LSB, two units in series, to z only after calibration")
