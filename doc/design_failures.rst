@@ -156,3 +156,89 @@ level was read from 6.9 to 7.15 us and the sine began at 7.2 us. The sine
 now begins at 8.2 us, after the level is read from 7.9 to 8.15 us. The run
 at ss_hot reads 1.1 mV and the same THD, -57.1 dBc, as the two analysed
 cycles were already settled.
+
+Core headroom at the hot and skewed corners
+-------------------------------------------
+
+The review of the first cut found THD of -39 to -41 dBc at ff_hot, fs_hot
+and sf_cold. A core bench outside the project (the core, the feedback
+network, the bias and the load, with the offset nulled by an ideal current
+into Z) read -53.5 dBc at ff_hot, -51.8 at fs_hot and -39.9 at sf_cold at
+4.5 V, so the core alone missed too. Four attempts were made on that bench.
+
+1. The PMOS Z mirror three times and the NMOS mirror twice as wide, and
+   cascode references at ten times the mirrors' density, so that the
+   mirrors and their cascodes keep their saturation voltage at ff_hot. ff_hot read -59.5 dBc and fs_hot -56.2.
+2. Rf from 1.5 to 2.7 kOhm, with Rg scaled to keep the ratio, and the Z MIM
+   from 20 to 15 um square to keep the bandwidth. The trim current that the
+   X pair holds fell by 35%. ff_hot read -62.5 dBc and sf_cold -53.1.
+3. The X pair at 5 and 3.75 times its followers' W/L, which centres the
+   untrimmed offset between sf_cold and fs_hot. fs_hot read -66 dBc, ff_hot
+   -69 and sf_cold -52.6.
+4. The output diamond's sink and PMOS pair wider, for the negative peak.
+   sf_cold read -56.2 dBc.
+
+At sf_cold the operating points show two limits at once. The X pair's NMOS
+drain sits a cold PMOS diode drop under vdda, with 0.16 V over its
+saturation voltage at the positive peak, and the output sink comes within
+0.1 V of triode at the negative peak. Given 0.5 V more on both, through
+ideal sources in the bench, the core read -80 dBc, and with the trim
+current put into X in place of Z it read -59.5 dBc. A level-shifted input
+to the PMOS Z mirror, through a native follower, would lift the X pair's
+drain, but it adds a pole inside the loop and was not tried. The row
+thd_4v5 stays open at sf_cold, and the core was drawn from attempt 4.
+
+The trim DAC's output out of saturation
+---------------------------------------
+
+The first DAC's PMOS units ran 1.4 V of overdrive with their common node
+1.2 V under vdda, in triode at ff_hot, so Z above 2.3 V collapsed them and
+Zt fell. The DAC was rebuilt. Its units are 4 by 14 um (NMOS) and 5 by
+12 um (PMOS), at about a third of the old overdrive, and their common
+nodes sit a weakly inverted gate-source voltage above the units' own, so
+that the floor tracks their saturation voltage. The switches run at one
+density. The reference loops regulate a quiet copy of each gate line that
+carries only reference and bias units, and the array's line follows it
+open loop. On the schematic at 4.5 V, THD went from -38.9 to -66.8 dBc at
+fs_hot, from -39.5 to -72.4 at ff_hot and from -57.1 to -75.1 at ss_hot.
+
+Slow recovery from the output's limit
+-------------------------------------
+
+With that DAC, ``cal`` at sf_cold read an offset of 18 mV and a gain of
+4.64, as out was still settling 0.3 us after it left its limit. The
+waveform showed the reference loops steady to 0.1 mV. The array's NMOS gate
+line, though, rose 31 mV when out left its limit and came back with a time
+constant of 0.25 us. While Z sits near ground the selected cells are in
+triode, and as they return to saturation their gate-drain capacitance
+kicks the 170 pF line, which only six follower copies pulled back.
+Thirty copies brought the idle-window drift of out from 104 mV to 0.71 mV at
+sf_cold and 1.36 mV at ss_cold. Units of half the length, for half the line
+capacitance, lost the common-node floor at the cold corners, where the
+full scale fell to 146 uA. Forty-five copies read 111 uV at sf_cold and
+172 uV at ss_cold, for 2.87 mA of supply current at tt.
+
+NMOS reference loop at 44 degrees
+---------------------------------
+
+The stability bench read 43 to 47 degrees for the NMOS loop. The quiet
+line carries 55 units, and its one follower put a pole near the loop's
+1.6 MHz crossover. Three follower copies bring it to 62 to 66 degrees.
+
+Whole-circuit runs too slow for CI
+----------------------------------
+
+The rebuilt DAC drew each unit as its own instance, 2,700 devices in all,
+and one ``cal`` run at tt took 190 s of CPU. Each bit is now drawn from
+instances of four unit fingers, which signoff's HSPICE-mode runs bin by
+their finger, and the same run takes 114 s.
+
+Noise, second attempt
+---------------------
+
+With the core redrawn, the core bench read 42 nV/rtHz at 1 MHz, 46% from
+the bias lines and 31% from the NMOS Z mirror. An RC filter of a
+res_high_po unit and a 30 um square MIM on the core's PMOS gate line read
+33 nV/rtHz, but THD at ff_hot went from -73.3 to -65.2 dBc and at tt from
+-79.6 to -72.5, and the gain moved. The filter was not taken, and the
+stretch row stays missed.

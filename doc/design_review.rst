@@ -111,3 +111,139 @@ bench or run that now covers it. A row whose test does not exist yet says so.
        from vref until calibration is over.
      - ``cal`` draws the input level per sample: near ground, a volt below
        vref or a volt above it (inp_hold_v).
+
+The first cut was then reviewed by reading its netlists, benches, documents
+and CI logs and by simulating it. Rows R13 to R29 give its findings in
+order, with the fix and the run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case in the first cut
+     - Severity
+     - Fix
+     - Covered by
+   * - R13
+     - The DAC's PMOS units ran in triode at ff_hot, so Z above 2.3 V
+       collapsed them and Zt fell from 260 to 79 kOhm. THD was -39.5 dBc at
+       ff_hot and the gain 3.86.
+     - serious
+     - A DAC whose units run at a third of the overdrive, with common nodes
+       on a floor that tracks their saturation voltage.
+     - ``thd`` at every corner. ``make headroom`` prints Vds less Vdsat of
+       the core's and the DAC's output devices at rest and at both peaks
+       (``headroom``), and of every DAC bit over the Z swing
+       (``dac_headroom``).
+   * - R14
+     - At sf_cold the X pair's NMOS ran out of drain voltage, and THD was
+       -40.7 dBc.
+     - serious
+     - Wider Z mirrors, cascode references for headroom, and less trim
+       current. THD at sf_cold is still missed and pending.
+     - ``thd`` at sf_cold, and ``make headroom``.
+   * - R15
+     - The trim held up to 0.5 mA of imbalance in the X pair at sf_cold and
+       fs_hot.
+     - serious
+     - Rf of 2.7 kOhm, and X pair ratios that centre the untrimmed offset
+       between sf_cold and fs_hot.
+     - ``cal`` prints the trim code, ``trim`` the range with mismatch, and
+       ``make headroom`` the margins at the trimmed point.
+   * - R16
+     - Gain and offset ran at the locked corners only, and at sf_cold the
+       gain was 3.52 with the DAC's gate line drifting 30 mV.
+     - serious
+     - The rows gain_skewed and offset_calibrated_skewed at sf_cold and
+       fs_hot with 8 samples, and the drift mended (R17).
+     - Those rows.
+   * - R17
+     - ``cal`` read its windows while out still settled from its limit.
+     - serious
+     - ``cal`` prints out's drift across each window. The cause, the
+       array's gate line kicked as the selected cells leave triode, is
+       mended by 45 follower copies on each line, and the reference loops
+       run on quiet copies of the lines.
+     - The rows cal_idle_drift and cal_step_drift at every corner and
+       sample.
+   * - R18
+     - The noise row was listed as not measured, though the data gave a
+       figure.
+     - serious
+     - ``noise`` bounds the combined share of the devices whose noise the
+       kit leaves undefined, names them, fails above 1e-3 of the total,
+       and prints en_nv.
+     - ``noise`` at tt. The stretch row is recorded as missed.
+   * - R19
+     - The measurement script's tests missed 10 of 25 planted mutations.
+     - serious
+     - Tests with known answers for each figure, in both orders where a
+       worst or first is picked, and bad files that must fail.
+     - ``make unit``.
+   * - R20
+     - THD was read below 1 Vpp at ff_hot and fs_hot.
+     - moderate
+     - An input of 133 mV peak, and the swing printed.
+     - The row thd_swing at every corner.
+   * - R21
+     - The ``ac`` deck copied the top's wiring, and the 5 V fan-out and Y
+       had no wire loads.
+     - moderate
+     - The top is split into rimcalamp_analog_inner, with out and the top
+       of the feedback network as separate ports, which ``ac`` includes
+       with its probe between them. The fan-out nets and Y carry wire
+       loads.
+     - ``ac``.
+   * - R22
+     - The isolated p-wells' junctions at X, out and the followers' sources
+       were not modelled.
+     - moderate
+     - They stood in an include of the top while the core was a schematic.
+       The extracted core now carries them.
+     - ``ac`` and ``thd`` on the extracted core.
+   * - R23
+     - The DAC's reference loops had no stability result.
+     - moderate
+     - ``dac_loops`` opens each loop at its follower's gate, with the real
+       gate-line load.
+     - ``dac_loops`` at every corner.
+   * - R24
+     - Documents disagreed with the netlists and the CI run.
+     - moderate
+     - Each figure is written from the run that makes it, and names it.
+     - Reading.
+   * - R25
+     - A model-moving fault planted in the drawn core cannot fail the
+       model's row.
+     - serious
+     - The slip goes into a block that stays a schematic, with two fault
+       entries on one patch.
+     - Not built yet. It comes with the model and stays pending.
+   * - R26
+     - A finger swap between equal devices is invisible to lvs, and a wait
+       one cycle short passes a bound of 64 cycles.
+     - serious
+     - The layout fault leaves one drain strip floating. The logic fault
+       comes with the logic bench.
+     - The fault of ``signoff/rimcalamp_cfoa.toml`` fails lvs. The logic
+       fault is not built yet and stays pending.
+   * - R27
+     - CI time was budgeted before the skewed rows, the extracted core and
+       the layout checks were added.
+     - serious
+     - ``cal`` and ``thd`` were timed with the extracted core before it
+       went into the models configuration.
+     - The CI time in the README.
+   * - R28
+     - The DAC loops' bench had no row.
+     - serious
+     - Rows of at least 50 degrees for each loop.
+     - dac_loop_margin_nmos and dac_loop_margin_pmos.
+   * - R29
+     - Well junctions in the core's schematic would be ideal elements in
+       the lvs reference, and dummies with gates at vss are not dropped.
+     - serious
+     - The core's cell holds devices only, and its dummies are shorted to
+       their own well's source.
+     - lvs in ``signoff/rimcalamp_cfoa.toml``.
