@@ -18,14 +18,13 @@ vmcomp icomp_out icomp_in 0
 * loads
 ecm vcm 0 vdda 0 0.5
 xcfoa vcm x out z icfoa_in vdda vss rimcalamp_cfoa
-rf out x 1.5k
-rg x vcm 500
+xfeedback out x vcm vss rimcalamp_feedback
 rl out vcm 10k
 cl out vss 2p
-* calibration mode, sign low, code at midscale
+* the controller's reset state: calibration, sign low, code zero
 xdac z idac_in vdda vss vss vdda
 + vss vdda vss vdda vss vdda vss vdda vss vdda
-+ vss vdda vss vdda vss vdda vss vdda vdda vss
++ vss vdda vss vdda vss vdda vss vdda vss vdda
 + vdda vss rimcalamp_trimdac
 einp inp 0 vdda 0 0.502
 xcomp inp vcm icomp_in vdda vss vss vdda decision vdda vss rimcalamp_comparator

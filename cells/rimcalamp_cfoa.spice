@@ -42,7 +42,7 @@ xmn4 nmc nm vss vss sky130_fd_pr__nfet_g5v0d10v5 w=100 l=1 nf=4 ad=14.5 as=21.75
 xmn5 z nc nmc vss sky130_fd_pr__nfet_g5v0d10v5 w=100 l=1 nf=4 ad=14.5 as=21.75 pd=101.2 ps=151.7
 
 * Z capacitance
-xcz z vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+xcz z vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * output diamond followers, 100 uA each
 * The sink's drain sits one Vsg of the output PMOS under out, so at the

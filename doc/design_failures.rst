@@ -242,3 +242,60 @@ res_high_po unit and a 30 um square MIM on the core's PMOS gate line read
 33 nV/rtHz, but THD at ff_hot went from -73.3 to -65.2 dBc and at tt from
 -79.6 to -72.5, and the gain moved. The filter was not taken, and the
 stretch row stays missed.
+
+Bandwidth lost to the DAC at Z
+------------------------------
+
+With the extracted core and the rebuilt DAC in the whole circuit, ``ac``
+read 30.9 MHz at sf_cold and 46.3 at tt, against at least 50. The Z node
+read 1.63 pF at sf_cold and 1.29 pF at tt. A bench that drove Z from a
+source with the DAC alone read 0.52 pF from the DAC at sf_cold at code
+376, most of it from the drains and overlaps of the steering switches at Z.
+The switches ran at the density of a 64 LSB switch of 14.4 by 0.9 um, about
+6 uA per um of width.
+
+1. Switches at half the width of the PMOS side only read 32.4 MHz at
+   sf_cold.
+2. All switches at four times the density (a 256 LSB switch of the same
+   size), with the replica that sets vcasn drawn at that density, read
+   0.18 pF from the DAC and 47.2 MHz at sf_cold.
+3. With that DAC and the Z MIM from 15 to 10 um square, the six corners read
+   75.3 to 124 MHz with at least 63 degrees of phase margin. A 6 um MIM read
+   105 MHz at sf_cold but 57 degrees at ff_hot, and was not taken.
+
+The design keeps step 3.
+
+Slow recovery with the denser switches
+--------------------------------------
+
+With the switches at four times the density, ``cal`` read an idle-window
+drift of 834 uV at sf_cold and 456 uV at ss_cold, against at most 400 (the
+earlier DAC read 106 and 182). The waveform showed out following the DAC's
+current error through Rf for 0.3 us after it left its limit. A bench that
+stepped Z from 0.03 to 1.9 V with the DAC alone gave the same tail. While Z
+sits near ground the selected cells are in triode, and their channel charge
+leaves through the switches, whose gm is half the old one, and kicks the
+gate line and the NMOS reference loop. Switches at twice the density read
+612 uV, and sixty array followers in place of forty-five read 573 uV.
+Clamps at Z now stop the overload before the cells leave saturation. An
+NMOS follower from vdda, whose gate sits two NMOS gate-source drops above
+ground, holds Z above about 1 V, and a PMOS follower to ground holds it
+under about 3.2 V at 4.5 V. At 4.5 V and tt they carry under 1 nA between
+1.4 and 3.0 V. sf_cold read 67 uV and ss_cold 10 uV.
+
+The first PMOS clamp had its well at Z. Its gate-body capacitance changed
+with the swing, and ``thd`` read HD2 of -71.3 dBc at tt against -92.7
+without the clamps. The clamp and its replica now have their wells at
+vdda.
+
+Bias settling kicked by the DAC's start
+---------------------------------------
+
+``bias`` read 2.2 us at ss_cold, against at most 2. The currents into the
+blocks settled within 11 ns. One unit mirror on the core's bias line dipped
+by 6% at 3.1 us, as Z jumped from 2.9 to 4.4 V when the DAC's reference
+loops came up. The bench had loaded the DAC at midscale in calibration,
+which put 0.6 mA into Z, a state that the controller never sets at
+power-up, where its reset holds the code at zero. The bench now loads the
+DAC in its reset state and the core with the feedback cell, and reads
+0.03 us at ss_cold.

@@ -34,7 +34,7 @@ set devices {
 
 # name, width, length, top plate, bottom plate
 set caps {
-    xcz  15  15  z  vss
+    xcz  10  10  z  vss
 }
 
 # Rows from the top of each column, each a list of segments in their own

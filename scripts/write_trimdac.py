@@ -27,7 +27,7 @@ BITS = 10
 # 0.65 % (n) and 0.7 % (p) current sigma at tt from the kit's Vt mismatch
 N_UNIT = (4, 14)
 P_UNIT = (5, 12)
-# steering switch of 64 LSB (W, L, fingers, copies); long enough for a
+# steering switch of 256 LSB (W, L, fingers, copies); long enough for a
 # gm/gds of 100 to 300, fingers shared at the drain to spare Z
 N_SWITCH = (14.4, 0.9, 2, 1)
 P_SWITCH = (14.4, 1.05, 2, 2)
@@ -122,9 +122,9 @@ class Netlist:
 
 
 def switch_shapes(kind, k):
-    """(width, length, fingers, copies) of the switches of bit k, all at the density of the 64 LSB switch."""
+    """(width, length, fingers, copies) of the switches of bit k, all at the density of the 256 LSB switch."""
     width, length, fingers, copies = N_SWITCH if kind == "n" else P_SWITCH
-    share = copies * 2 ** (k - 6)
+    share = copies * 2 ** (k - 8)
     if share >= 1:
         return width, length, fingers, int(share)
     width = round(width * share, 3)
@@ -162,7 +162,7 @@ def build():
     net.comment("12 uA sink, nine nmos units")
     net.units("mfs", "nfloor", "nquiet", "vss", "vss", "n", 9)
     net.comment("bit 3's switch at 7.5 LSB, so that vcasn less a switch's Vgs is nfloor")
-    net.mos("mcn", "cn", "cn", "nfloor", "vss", "n", 1.7, 0.9)
+    net.mos("mcn", "cn", "cn", "nfloor", "vss", "n", *switch_shapes("n", 3)[:2])
     net.comment("level shift matched to the follower")
     net.mos("mln", "vcasnhigh", "vcasnhigh", "cn", "vss", "n", 2.4, 0.5, 2)
     net.comment("follower supplies the gate charge of the switches, 10.7 uA")
@@ -224,6 +224,24 @@ def build():
         net.mos(f"mdpa_{i}", "pgate", "pgate", "vdda", "vdda", "p", 2, 1.2)
     net.comment("to vdda, so that the pmos line starts off and settles from above")
     net.raw("xccp vdda pdrive sky130_fd_pr__cap_mim_m3_1 w=50 l=50")
+    net.blank()
+
+    net.comment("Z clamps")
+    net.comment("Held off in use. When out overloads they stop Z short of the")
+    net.comment("level where the selected cells fall into triode, whose channel")
+    net.comment("charge would kick the gate line and the reference loop.")
+    net.comment("5 uA into two nmos diodes, two gate-source drops")
+    net.mos("mpz", "zlowbias", "ibias", "vdda", "vdda", "p", 4, 5)
+    net.mos("mzl1", "zlowbias", "zlowbias", "zlowmid", "vss", "n", 2, 0.5)
+    net.mos("mzl2", "zlowmid", "zlowmid", "vss", "vss", "n", 2, 0.5)
+    net.mos("kzl", "vdda", "zlowbias", "z", "vss", "n", 14, 0.5)
+    net.comment("5.3 uA out of two pmos diodes")
+    net.units("mzs", "zhighbias", "nquiet", "vss", "vss", "n", 4)
+    net.mos("mzh1", "zhighmid", "zhighmid", "vdda", "vdda", "p", 4, 0.5)
+    net.comment("Bodies at vdda: a well at Z would hang a gate-body capacitance")
+    net.comment("on Z that changes with its swing, which read as HD2 of -71 dBc at tt.")
+    net.mos("mzh2", "zhighbias", "zhighbias", "zhighmid", "vdda", "p", 4, 0.5)
+    net.mos("kzh", "vss", "zhighbias", "z", "vdda", "p", 42, 0.5, 2)
     net.blank()
 
     net.comment("dump node held near z during calibration")

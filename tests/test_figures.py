@@ -266,9 +266,10 @@ def test_noise_undefined_device_in_the_signal_path_fails(tmp_path):
 
 
 def test_noise_post_names_the_undefined_devices(tmp_path, capsys):
-    write(tmp_path, "noise_parts.txt", NOISE + SWITCH + SWITCH.replace("xcomparator.xgc_na", "xdac.xgnd3_nb"))
+    write(tmp_path, "noise_parts.txt", NOISE + SWITCH + SWITCH.replace("xcomparator.xgc_na", "xdac.xgnd3_nb")
+                                        + SWITCH.replace("xcomparator.xgc_na", "xdac.xinner.xdnd0_n"))
     assert figures.main(["noise", str(tmp_path)]) == 0
     printed = capsys.readouterr().out
-    assert "xcomparator_xgc_na xdac_xgnd3_nb" in printed
-    assert "undefined_devices = 2\n" in printed
+    assert "xcomparator_xgc_na xdac_xgnd3_nb xdac_xinner_xdnd0_n" in printed
+    assert "undefined_devices = 3\n" in printed
     assert "en_nv = 8\n" in printed
