@@ -96,9 +96,14 @@ foreach state $states
   save i(vz) v(vdda) v(xdac.xinner.nfloor) v(xdac.xinner.pfloor)
   dc vz 1.0 3.2 0.1
 
-  * a device conducts if it carries a tenth of an LSB
-  let lsb = abs(@m.xdac.xinner.xcsn0_0.msky130_fd_pr__nfet_g5v0d10v5[id][11]) + abs(@m.xdac.xinner.xcsp0_0.msky130_fd_pr__pfet_g5v0d10v5[id][11])
-  let floor = lsb/10
+  * A device conducts if it carries a tenth of an LSB. The LSB is read
+  * in the first state only, since bit 0 is off at mid code.
+  * A variable keeps it, as vectors stay with their run's plot.
+  if k = 1
+    let lsb = abs(@m.xdac.xinner.xcsn0_0.msky130_fd_pr__nfet_g5v0d10v5[id][11]) + abs(@m.xdac.xinner.xcsp0_0.msky130_fd_pr__pfet_g5v0d10v5[id][11])
+    set lsb_amp = $&lsb
+  end
+  let floor = $lsb_amp/10
   let state_worst = 10
   set worst_device = none
   foreach name $ndevices

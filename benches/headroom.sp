@@ -23,6 +23,8 @@ rload out vref 10k
 * 0.13 V at the input puts out at about 0.52 V from vref, the peak of a 1 Vpp sine.
 set core_nmos = ( xmnb xmnd xmncs xmncr xmn1 xmn1s xmn2 xmn3 xmn4 xmn5 xmn6 xmn6s xmn7 )
 set core_pmos = ( xmpb xmpr xmpr2 xmpcr xmpcs xmp1s xmp1 xmp2 xmp3 xmp4 xmp5 xmp6s xmp6 xmp7 )
+* DAC devices of bits that are off print their margin too, so their current
+* is printed beside it.
 set dac_nmos = ( xcsn9_0 xcsn5_0 xcsn0_0 xsnz9_0 xsnz5_0 xsnz0_0 xcsnh_0 xsnh )
 set dac_pmos = ( xcsp9_0 xcsp5_0 xcsp0_0 xspz9_0 xspz5_0 xspz0_0 xcsph_0 xsph )
 let rest_level = v(vref)
@@ -46,11 +48,15 @@ foreach k 1 2 3
   end
   foreach device $dac_nmos
     let margin = @m.xtop.xinner.xdac.xinner.{$device}.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xtop.xinner.xdac.xinner.{$device}.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+    let current = 1e6*abs(@m.xtop.xinner.xdac.xinner.{$device}.msky130_fd_pr__nfet_g5v0d10v5[id])
     echo margin_dac_{$device}_{$state} = $&margin
+    echo current_ua_dac_{$device}_{$state} = $&current
   end
   foreach device $dac_pmos
     let margin = abs(@m.xtop.xinner.xdac.xinner.{$device}.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xtop.xinner.xdac.xinner.{$device}.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+    let current = 1e6*abs(@m.xtop.xinner.xdac.xinner.{$device}.msky130_fd_pr__pfet_g5v0d10v5[id])
     echo margin_dac_{$device}_{$state} = $&margin
+    echo current_ua_dac_{$device}_{$state} = $&current
   end
 end
 .endc

@@ -270,7 +270,7 @@ def build():
         net.ndriver(f"dnd{k}", f"ndumpgate{k}", f"ndump{k}_b")
         net.pdriver(f"dpz{k}", f"pzgate{k}", f"psel{k}")
         net.pdriver(f"dpd{k}", f"pdumpgate{k}", f"pdump{k}")
-        net.comment("switches, Vdsat near 0.35 V (n) and 0.45 V (p) at ff_hot" if first else "switches")
+        net.comment("switches, Vdsat at full scale 0.27 to 0.64 V (n) and 0.43 to 0.93 V (p), ss_cold to ff_hot" if first else "switches")
         nw, nl, nfingers, ncopies = switch_shapes("n", k)
         pw, pl, pfingers, pcopies = switch_shapes("p", k)
         for i in range(ncopies):

@@ -26,54 +26,87 @@ over -40 to 85 C. The controller runs on the 1.8 V logic rail.
 
 ## Results
 
-The figures below come from one `signoff run signoff/rimcalamp.toml` of
-these circuits, on the schematic with estimated wire loads. No layout is drawn
-yet. Mismatch rows take 8 fixed-seed samples at each corner. The corners are
-the specification's tt, ss_cold, ss_hot and ff_hot, and the project adds
-sf_cold and fs_hot for the skew between NMOS and PMOS.
+The extracted figures come from one `signoff run signoff/rimcalamp.toml` of
+commit d65b8c0, with the CFOA core drawn in Magic and extracted (each run's
+netlist holds the extracted core, and signoff's notes name the blocks that
+stay schematics). That run took 27.5 min on 8 cores and 211 min of CPU.
+Mismatch rows took 8 fixed-seed samples at each corner, and the extracted
+column gives the worst sample. Later commits changed documents and sample
+counts only. The schematic figures come from `signoff sim
+signoff/rimcalamp.toml ac bias cal thd trim dac_loops noise --schematic
+--samples 0` of the same commit, without mismatch. The core's schematic
+carries no wire or well loads since the layout replaced them, so its
+bandwidth reads high. The corners are the specification's tt, ss_cold,
+ss_hot and ff_hot, and the project adds sf_cold and fs_hot for the skew
+between NMOS and PMOS.
 
-| Row | Limit | tt | Worst | Where | Status |
-|---|---|---|---|---|---|
-| bw_closed_loop | at least 50 MHz | 90.2 | 66.5 | ss_cold | met |
-| loop_phase_margin | at least 50 deg | 66.4 | 66.4 | tt | met |
-| thd_4v5 | at most -60 dBc | -70.3 | -38.9 | fs_hot | missed at ss_hot, ff_hot, sf_cold and fs_hot |
-| noise_1mhz (stretch) | at most 10 nV/rtHz | | | | not measured |
-| bias_settle | at most 2 us | 0.003 | 0.60 | ss_cold | met |
-| bias_start_slow_ramp | at most 2 us | 0 | 0 | tt | met |
-| gain_typical | 3.92 to 4.08 | 4.051 | 4.051 | tt | met |
-| gain | 3.92 to 4.08 | 3.996 to 4.063 | 3.862 | ff_hot sample 4 | missed at ff_hot |
-| cal_cycles | at most 64 | 52 | 52 | all | met |
-| offset_calibrated | at most 2 mV | 0.41 | 1.49 | ss_cold sample 6 | met |
-| offset_calibrated_1mv (stretch) | at most 1 mV | 0.41 | 1.49 | ss_cold sample 6 | missed |
-| offset_untrimmed | reported | -39.6 to -23.2 mV | -223 to 121 mV | all | reported |
-| supply_current | at most 3 mA | 2.43 | 2.43 | tt | met |
-| trim_range | at least 0 mV | | 199 | sf_cold sample 7 | met |
-| model, logic and flow rows | | | | | not built yet |
+| Row | Limit | Netlist | tt | ss_cold | ss_hot | ff_hot | sf_cold | fs_hot | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| bw_closed_loop (MHz) | at least 50 | extracted | 96.3 | 74.6 | 78.3 | 117.1 | 70.5 | 91.9 | met |
+| | | schematic | 122.5 | 91.4 | 97.8 | 150.6 | 84.4 | 116.0 | |
+| loop_phase_margin (deg) | at least 50 | extracted | 65.2 | 67.6 | 65.5 | 64.2 | 69.8 | 65.2 | met |
+| | | schematic | 65.1 | 67.8 | 65.6 | 64.1 | 70.1 | 65.3 | |
+| thd_4v5 (dBc) | at most -60 | extracted | -81.3 | -75.2 | -74.7 | -71.8 | -57.6 | -68.6 | missed at sf_cold |
+| | | schematic | -81.9 | -75.3 | -75.4 | -72.0 | -57.6 | -68.7 | |
+| thd_swing (Vpp) | at least 1 | extracted | 1.064 | 1.067 | 1.060 | 1.051 | 1.060 | 1.054 | met |
+| gain (V/V) | 3.92 to 4.08 | extracted | 3.979 to 4.028 | 3.985 to 4.035 | 3.957 to 4.005 | 3.948 to 3.996 | 3.950 to 4.003 | 3.933 to 3.980 | met |
+| | | schematic | 4.006 | 4.012 | 3.986 | 3.976 | 3.978 | 3.962 | |
+| offset_calibrated (mV) | at most 2 | extracted | 0.62 | 0.76 | 0.60 | 0.86 | 0.72 | 0.55 | met |
+| | | schematic | 0.30 | 0.33 | 0.49 | 0.32 | 0.11 | 0.72 | |
+| offset_calibrated_1mv (stretch) | at most 1 | extracted | 0.62 | 0.76 | 0.60 | 0.86 | | | met |
+| cal_cycles | at most 64 | extracted | 52 | 52 | 52 | 52 | 52 | 52 | met |
+| cal_idle_drift (uV) | at most 400 | extracted | 3.0 | 12.5 | 0.7 | 1.4 | 86.6 | 14.7 | met |
+| | | schematic | 2.5 | 7.8 | 0.4 | 0.4 | 56.9 | 0.7 | |
+| cal_step_drift (uV) | at most 400 | extracted | 0.6 | 16.2 | 0.1 | 0.1 | 4.2 | 0.2 | met |
+| trim_range (mV) | at least 0 | extracted | 322.4 | 231.0 | 277.4 | 407.9 | 217.6 | 277.4 | met |
+| | | schematic | 322.6 | 231.2 | 277.6 | 409.0 | 217.9 | 278.6 | |
+| offset_untrimmed (mV) | reported | extracted | 65 to 81 | 171 to 187 | 9 to 25 | -60 to -44 | | | reported |
+| bias_settle (us) | at most 2 | extracted | 0.008 | 0.028 | 0 | 0 | 0.026 | 0 | met |
+| | | schematic | 0 | 0.020 | 0 | 0 | 0.017 | 0 | |
+| bias_start_slow_ramp (us) | at most 2 | extracted | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| supply_current (mA) | at most 3, tt | extracted | 2.881 | | | | | | met |
+| | | schematic | 2.879 | 1.852 | 2.854 | 4.781 | 2.293 | 3.438 | |
+| dac_loop_margin_nmos (deg) | at least 50 | schematic | 66.2 | 65.7 | 67.8 | 65.2 | 66.7 | 65.9 | met |
+| dac_loop_margin_pmos (deg) | at least 50 | schematic | 61.5 | 64.0 | 63.5 | 58.8 | 61.5 | 61.4 | met |
+| noise_1mhz (stretch, nV/rtHz) | at most 10 | extracted | 66.0 | | | | | | missed |
+| | | schematic | 65.7 | 113.7 | 55.7 | 43.8 | 180.8 | 63.8 | |
+| model, logic and flow rows | | | | | | | | | not built yet |
 
-At tt the `ac` run reads rx of 155 Ohm, 0.88 pF at Z, a loop gain of 32.2 dB
-at 2 MHz and 28.5 dB at 3 MHz, and a crossover of 55 MHz. The causes of the
-rows still missed, and what was tried, are in `doc/design_failures.rst`, and
-`signoff/pending` lists them with every part not built yet. One `cal` run
-at tt, `signoff sim signoff/rimcalamp.toml cal --corner tt --samples 0`, took
-112 s on one core.
+The DAC's loop benches hold only the DAC and the bias, so both columns are
+schematic there. The supply current and noise rows are judged at tt only.
+At tt the extracted `ac` run reads rx of 167 Ohm and 0.87 pF at Z. Of the
+noise at tt, 75% comes from the bias block's devices. The causes of the
+rows still missed, and what was tried, are in the document Design failures
+(`doc/`), and `signoff/pending` lists them with every part not built yet.
+The runs of each block at the crossings of the specification's ranges, and
+the headroom of the output devices, are in the document Crossings.
+
+The core's drawn layout, from `make layout-png`:
+
+![rimcalamp_cfoa layout](doc/rimcalamp_cfoa_layout.png)
+
+`signoff run signoff/rimcalamp_cfoa.toml` passes drc (KLayout and Magic),
+lvs, pex and core_bw_closed_loop at every corner, and fails lvs on its
+planted layout fault.
 
 ## Blocks
 
 | Cell | Function |
 |---|---|
-| rimcalamp_cfoa | Input diamond, translinear Z mirrors with low-voltage cascodes, 0.8 pF MIM at Z, output diamond |
-| rimcalamp_feedback | Rf (one 1.5 kOhm res_high_po unit) and Rg (three shorter units in parallel) |
-| rimcalamp_bias | Beta multiplier with start-up, cascoded outputs of 20, 20 and 10 uA |
-| rimcalamp_trimdac | Sign and 10-bit binary-weighted current DAC at Z, steered between Z and a dump node during calibration |
+| rimcalamp_cfoa | Input diamond, translinear Z mirrors with low-voltage cascodes, a 10 um square MIM at Z, output diamond. Drawn in Magic by `layout/rimcalamp_cfoa.tcl` |
+| rimcalamp_feedback | Rf (one 2.7 kOhm res_high_po unit) and Rg (three shorter units in parallel) |
+| rimcalamp_bias | Beta multiplier with start-up and cascoded outputs for the core, the DAC and the comparator |
+| rimcalamp_trimdac | Sign and 10-bit binary-weighted current DAC at Z, NMOS and PMOS arrays of unit cells steered between Z and a dump node during calibration, reference loops on quiet copies of the gate lines, and clamps that hold Z inside 1 to 3.2 V when out overloads. Written by `scripts/write_trimdac.py` |
 | rimcalamp_comparator | Preamplifier and latch, out against vref, powered during calibration only |
 | rimcalamp_calswitch | PMOS series switch inp to Y, transmission gate Y to vref |
 | rimcalamp_levelup | 1.8 V to 5 V cross-coupled shifter with both polarities (13 copies) |
 | rimcalamp_leveldown | 5 V to 1.8 V shifter, thick-oxide inverters on vccd |
 | rimcalamp_cal | Calibration controller, synthesisable SystemVerilog |
 
-`cells/rimcalamp_analog.spice` wires the blocks and is included by the
-benches. `cells/rimcalamp_trimdac.spice` is written by
-`scripts/write_trimdac.py`.
+`cells/rimcalamp_analog.spice` wires the blocks. Its cell
+rimcalamp_analog_inner brings out the output and the top of the feedback
+network as separate ports, so that the `ac` bench puts its loop probe
+between them, and rimcalamp_analog joins them for every other bench.
 
 ## Interface
 
@@ -98,7 +131,12 @@ SKY130 kit under PDK_ROOT). Only a last line of SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list,
 `signoff/pending`, which also names every part not built yet.
 
-    make          # builds the controller and runs the typical whole-circuit bench
-    make test     # the project's own tests, then signoff run signoff/rimcalamp.toml
+    make            # builds the controller and runs the typical whole-circuit bench
+    make test       # the project's own tests, then signoff run on every configuration
+    make layout     # the core's GDS under build/layout
+    make crossings  # records outside CI: each block's short bench at the range crossings
+    make headroom   # records outside CI: Vds less Vdsat of the output devices at 4.5 V
 
-Python 3 with NumPy and pytest runs the measurement scripts and their tests.
+`make test` is the test command, and `.ci/run` runs it from a clean tree.
+Magic, Netgen and KLayout draw and check the core. Python 3 with NumPy and
+pytest runs the measurement scripts and their tests.
