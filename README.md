@@ -138,5 +138,9 @@ SIGNOFF OPEN means that everything that failed is on the pending list,
     make headroom   # records outside CI: Vds less Vdsat of the output devices at 4.5 V
 
 `make test` is the test command, and `.ci/run` runs it from a clean tree.
+On a clean clone of commit 3ab84a0 with an empty HOME, `.ci/run` took
+21 min 47 s on 8 cores and 164 min of CPU (user time), and ended in SIGNOFF
+OPEN for rimcalamp and SIGNOFF PASS for rimcalamp_cfoa. Its longest single
+simulation was `thd` at ff_hot, about 3.5 min.
 Magic, Netgen and KLayout draw and check the core. Python 3 with NumPy and
 pytest runs the measurement scripts and their tests.
