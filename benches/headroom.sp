@@ -23,10 +23,10 @@ rload out vref 10k
 * 0.13 V at the input puts out at about 0.52 V from vref, the peak of a 1 Vpp sine.
 set core_nmos = ( xmnb xmnd xmncs xmncr xmn1 xmn1s xmn2 xmn3 xmn4 xmn5 xmn6 xmn6s xmn7 )
 set core_pmos = ( xmpb xmpr xmpr2 xmpcr xmpcs xmp1s xmp1 xmp2 xmp3 xmp4 xmp5 xmp6s xmp6 xmp7 )
-* DAC devices of bits that are off print their margin too, so their current
-* is printed beside it.
-set dac_nmos = ( xcsn9_0 xcsn5_0 xcsn0_0 xsnz9_0 xsnz5_0 xsnz0_0 xcsnh_0 xsnh )
-set dac_pmos = ( xcsp9_0 xcsp5_0 xcsp0_0 xspz9_0 xspz5_0 xspz0_0 xcsph_0 xsph )
+* One cell of each DAC bit. Cells of bits that are off print a margin too,
+* so each prints its current beside it.
+set dac_nmos = ( xcsn9_0 xcsn8_0 xcsn7_0 xcsn6_0 xcsn5_0 xcsn4_0 xcsn3_0 xcsn2_0 xcsn1_0 xcsn0_0 xcsnh_0 xsnz9_0 xsnz8_0 xsnz7_0 xsnz6_0 xsnz5_0 xsnz4_0 xsnz3_0 xsnz2_0 xsnz1_0 xsnz0_0 xsnh )
+set dac_pmos = ( xcsp9_0 xcsp8_0 xcsp7_0 xcsp6_0 xcsp5_0 xcsp4_0 xcsp3_0 xcsp2_0 xcsp1_0 xcsp0_0 xcsph_0 xspz9_0 xspz8_0 xspz7_0 xspz6_0 xspz5_0 xspz4_0 xspz3_0 xspz2_0 xspz1_0 xspz0_0 xsph )
 let rest_level = v(vref)
 let high_level = rest_level + 0.13
 let low_level = rest_level - 0.13
@@ -38,6 +38,8 @@ foreach k 1 2 3
   op
   let out_mv = 1000*(v(out) - v(vref))
   echo out_{$state}_mv = $&out_mv
+  let z_level = v(xtop.xinner.z)
+  echo z_{$state}_v = $&z_level
   foreach device $core_nmos
     let margin = @m.xtop.xinner.xcore.{$device}.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xtop.xinner.xcore.{$device}.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
     echo margin_{$device}_{$state} = $&margin

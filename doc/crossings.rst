@@ -6,10 +6,11 @@ allow corners that the locked list leaves out. Each block's shortest bench
 was run once at those crossings, and a headroom bench reads how far the
 core's and the DAC's output devices stay from the edge of saturation at the
 low supply. Neither run is part of CI. The figures below come from ``make
-crossings`` and ``make headroom``, run on the circuit of commit d65b8c0 with
-the benches of the commit that adds this document. ``make crossings`` uses
-the extracted core, and ``make headroom`` the schematic, since device
-probes need it. Neither takes mismatch samples.
+crossings``, run on commit 3ab84a0, and ``make headroom``, run on the commit
+that made its bench print Z and one cell of every bit. Both hold the circuit
+of commit d65b8c0. ``make crossings`` uses the extracted core, and ``make
+headroom`` the schematic, since device probes need it. Neither takes
+mismatch samples.
 
 Corners
 -------
@@ -172,20 +173,21 @@ follows the resistor corner as much as the devices. The specification
 bounds it at typical only, and the 4.49 mA at fast, hot and low
 resistance is the largest of these runs. The records configuration still
 prints the typical row as missed at cross_ff_hot_4v5, because a ``signoff
-sim`` run judges every row it measures. Low passives with slow devices
-give the widest bandwidth (119 MHz, 64.0 degrees) and high passives with
-fast devices the narrowest (74.8 MHz), since Cz and the load's wiring move
-with the capacitor corner.
+sim`` run judges every row it measures. Low passives give the widest
+bandwidth, 119 MHz with slow devices, and high passives the narrowest, 74.6
+and 74.8 MHz. The capacitance at Z, mostly the kit's MIM, moves with the
+capacitor corner from 0.78 to 0.98 pF.
 
 Headroom at 4.5 V
 -----------------
 
 ``headroom`` sets out at rest and at both peaks of a 1 Vpp swing, about
-0.52 V either side of vref, after the DC trim search, and prints Vds less
-Vdsat of each of the core's 27 devices and of the DAC's output devices of
-bits 9, 5 and 0 and of the half LSB. Devices of bits that are off carry no
-current and their margins mean nothing, so the bench prints each DAC
-device's current beside it, and the table counts only those that conduct.
+0.52 V either side of vref, after the DC trim search, and prints Z and Vds
+less Vdsat of each of the core's 27 devices and of the DAC's output devices
+in one cell of every bit and of the half LSB. Devices of bits that are off
+carry no current and their margins mean nothing, so the bench prints each
+DAC device's current beside it, and the table counts only those that
+conduct.
 
 .. list-table::
    :header-rows: 1
@@ -196,53 +198,63 @@ device's current beside it, and the table counts only those that conduct.
      - Core, high peak
      - Core, low peak
      - DAC, worst of the three
+     - Z from low to high peak (V)
    * - tt
      - 1, 65
      - 0.356 (mp4)
      - 0.352 (mp4)
      - 0.358 (mp4)
      - 0.098 (csn0)
+     - 1.60 to 2.69
    * - ss_cold
      - 1, 219
      - 0.236 (mp4)
      - 0.234 (mp4)
      - 0.237 (mp4)
      - 0.095 (csn0)
+     - 1.50 to 2.60
    * - ss_hot
      - 1, 13
      - 0.476 (mp4)
      - 0.298 (mp6s)
      - 0.386 (mn6s)
      - 0.105 (csn0)
+     - 1.66 to 2.76
    * - ff_hot
      - 0, 23
      - 0.549 (mn4)
      - 0.219 (mp6s)
      - 0.414 (mn6s)
-     - -0.003 (csp0)
+     - -0.009 (spz2)
+     - 1.71 to 2.80
    * - sf_cold
      - 1, 375
      - 0.177 (mp4)
      - 0.164 (mn2)
      - 0.178 (mp4)
      - 0.094 (csn0)
+     - 1.35 to 2.44
    * - fs_hot
      - 0, 99
      - 0.483 (mn4)
      - 0.192 (mp6s)
      - 0.482 (mn4)
      - 0.021 (sph)
+     - 1.86 to 2.94
 
 Margins are in volts, with the worst device in brackets. Every core device
 keeps at least 0.16 V. The least is the X pair's NMOS (mn2) and the Z
 mirror's PMOS (mp4) at sf_cold, where thd_4v5 is still missed (see Design
 failures, section Core headroom at the hot and skewed corners). The DAC's
-bit-0 sources sit at the edge at ff_hot and 0.1 V from it elsewhere, which
-shifts the LSB's current slightly and which the search absorbs.
+bit-0 sources sit 0.1 V from the edge at most corners and at it at ff_hot,
+and at ff_hot's positive peak, with Z at 2.80 V, bit 2's PMOS switch is
+9 mV into triode. The row thd_4v5 still reads -71.8 dBc at ff_hot with the
+extracted core, and the calibrated offset there stays within 0.86 mV over
+mismatch, both in the whole run that the README names.
 
-``dac_headroom`` holds Z with a source swept over the clamps' range of 1.0
-to 3.2 V and checks one cell of every bit in five states. Its worst
-conducting device in each state is below.
+``dac_headroom`` holds Z with a source swept over 1.0 to 3.2 V, which takes
+in Z at both peaks at every corner above, and checks one cell of every bit
+in five states. Its worst conducting device in each state is below.
 
 .. list-table::
    :header-rows: 1
@@ -293,9 +305,12 @@ conducting device in each state is below.
 The negative margins at the hot corners belong to the switches at the ends
 of the sweep. At ff_hot the half-LSB NMOS switch (snh) keeps a positive
 margin for Z above 1.35 V and the PMOS switch of bit 2 (spz2) for Z below
-2.77 V. Z stays inside that span while out is inside its limits, as the
-whole-circuit figures above show, and reaches the ends only when out
-overloads and the clamps take over.
+2.77 V. In the whole circuit Z reaches 2.80 V at ff_hot's positive peak,
+which is the 9 mV of triode in the table above. Beyond the sweep, Z goes
+where out's limits put it. The ``cal`` run of sf_cold sample 3 in CI,
+repeated with its waveforms written, holds Z at 0.50 V while out sits at
+its negative limit before the input returns, and out then comes within
+1.4 mV of its final level in 0.15 us.
 
 The first ``dac_headroom`` run read margins of -0.25 to -0.53 V in the mid
 states outside calibration. The bench took its LSB from bit 0, which is off

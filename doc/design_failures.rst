@@ -187,6 +187,10 @@ current put into X in place of Z it read -59.5 dBc. A level-shifted input
 to the PMOS Z mirror, through a native follower, would lift the X pair's
 drain, but it adds a pole inside the loop and was not tried. The row
 thd_4v5 stays open at sf_cold, and the core was drawn from attempt 4.
+With that core in the whole circuit, the headroom bench on the schematic
+reads 0.16 V over saturation for the X pair's NMOS at the positive peak and
+0.26 V for the output sink at the negative peak, at sf_cold and 4.5 V (see
+Crossings, section Headroom at 4.5 V).
 
 The trim DAC's output out of saturation
 ---------------------------------------
@@ -279,8 +283,10 @@ gate line and the NMOS reference loop. Switches at twice the density read
 612 uV, and sixty array followers in place of forty-five read 573 uV.
 Clamps at Z now stop the overload before the cells leave saturation. An
 NMOS follower from vdda, whose gate sits two NMOS gate-source drops above
-ground, holds Z above about 1 V, and a PMOS follower to ground holds it
-under about 3.2 V at 4.5 V. At 4.5 V and tt they carry under 1 nA between
+ground, holds Z at about 0.5 V while out sits at its negative limit, and a
+PMOS follower to ground holds it under about 3.2 V at sf_cold once the
+DAC's gate lines are up. Those levels come from the ``cal`` runs of tt and
+of sf_cold sample 3 in CI, repeated with their waveforms written. At 4.5 V and tt they carry under 1 nA between
 1.4 and 3.0 V. sf_cold read 67 uV and ss_cold 10 uV.
 
 The first PMOS clamp had its well at Z. Its gate-body capacitance changed

@@ -190,7 +190,7 @@ def build():
     net.comment("nmos gate line")
     net.comment("The loop regulates a quiet copy of the gate line that carries only")
     net.comment("the reference and bias units. The array's line is driven open loop by")
-    net.comment("a follower six times the loop's follower, so the array's channel")
+    net.comment(f"{ARRAY_FOLLOWERS} copies of one loop follower, so that the array's channel")
     net.comment("charge, which jumps when cells switch off or Z overloads, never")
     net.comment("reaches the loop's integrator.")
     net.comment("15 units at 20 uA set the LSB")
@@ -201,8 +201,8 @@ def build():
     for i in range(3):
         net.mos(f"mfnq_{i}", "vdda", "nfollow", "nquiet", "vss", "n", 6, 1.2)
         net.mos(f"mdnq_{i}", "nquiet", "nquiet", "vss", "vss", "n", 2, 2.2)
-    net.comment("array follower, 30 copies of the loop's, about 130 uA at tt")
-    net.comment("It pulls the 170 pF line back within 0.1 us after an overload of Z")
+    net.comment(f"array follower, {ARRAY_FOLLOWERS} copies, about 200 uA at tt")
+    net.comment("It pulls the 170 pF line back after an overload of Z")
     net.comment("has pushed the cells into triode and kicked the line through Cgd.")
     for i in range(ARRAY_FOLLOWERS):
         net.mos(f"mfna_{i}", "vdda", "ndrive", "ngate", "vss", "n", 6, 1.2)
@@ -270,7 +270,7 @@ def build():
         net.ndriver(f"dnd{k}", f"ndumpgate{k}", f"ndump{k}_b")
         net.pdriver(f"dpz{k}", f"pzgate{k}", f"psel{k}")
         net.pdriver(f"dpd{k}", f"pdumpgate{k}", f"pdump{k}")
-        net.comment("switches, Vdsat at full scale 0.27 to 0.64 V (n) and 0.43 to 0.93 V (p), ss_cold to ff_hot" if first else "switches")
+        net.comment("switches, Vdsat at full scale 0.28 to 0.63 V (n) and 0.43 to 0.93 V (p), ss_cold to ff_hot" if first else "switches")
         nw, nl, nfingers, ncopies = switch_shapes("n", k)
         pw, pl, pfingers, pcopies = switch_shapes("p", k)
         for i in range(ncopies):

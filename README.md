@@ -31,8 +31,8 @@ commit d65b8c0, with the CFOA core drawn in Magic and extracted (each run's
 netlist holds the extracted core, and signoff's notes name the blocks that
 stay schematics). That run took 27.5 min on 8 cores and 211 min of CPU.
 Mismatch rows took 8 fixed-seed samples at each corner, and the extracted
-column gives the worst sample. Later commits changed documents and sample
-counts only. The schematic figures come from `signoff sim
+column gives the worst sample. Later commits changed documents, comments,
+sample counts and the record benches outside CI only. The schematic figures come from `signoff sim
 signoff/rimcalamp.toml ac bias cal thd trim dac_loops noise --schematic
 --samples 0` of the same commit, without mismatch. The core's schematic
 carries no wire or well loads since the layout replaced them, so its
@@ -96,7 +96,7 @@ planted layout fault.
 | rimcalamp_cfoa | Input diamond, translinear Z mirrors with low-voltage cascodes, a 10 um square MIM at Z, output diamond. Drawn in Magic by `layout/rimcalamp_cfoa.tcl` |
 | rimcalamp_feedback | Rf (one 2.7 kOhm res_high_po unit) and Rg (three shorter units in parallel) |
 | rimcalamp_bias | Beta multiplier with start-up and cascoded outputs for the core, the DAC and the comparator |
-| rimcalamp_trimdac | Sign and 10-bit binary-weighted current DAC at Z, NMOS and PMOS arrays of unit cells steered between Z and a dump node during calibration, reference loops on quiet copies of the gate lines, and clamps that hold Z inside 1 to 3.2 V when out overloads. Written by `scripts/write_trimdac.py` |
+| rimcalamp_trimdac | Sign and 10-bit binary-weighted current DAC at Z, NMOS and PMOS arrays of unit cells steered between Z and a dump node during calibration, reference loops on quiet copies of the gate lines, and clamps that keep Z off the rails when out overloads. Written by `scripts/write_trimdac.py` |
 | rimcalamp_comparator | Preamplifier and latch, out against vref, powered during calibration only |
 | rimcalamp_calswitch | PMOS series switch inp to Y, transmission gate Y to vref |
 | rimcalamp_levelup | 1.8 V to 5 V cross-coupled shifter with both polarities (13 copies) |
