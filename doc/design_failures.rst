@@ -237,6 +237,14 @@ and one ``cal`` run at tt took 190 s of CPU. Each bit is now drawn from
 instances of four unit fingers, which signoff's HSPICE-mode runs bin by
 their finger, and the same run takes 114 s.
 
+With the denser switches and the 45 array followers, two CI runs of the
+same tree took 164 and 211 min of CPU, against the budget of 200. Each bit
+is now drawn from instances of sixteen unit fingers and each array follower
+is one instance of 45 fingers, which cuts the whole circuit from 1,560
+devices to 1,004. The kit scales an instance's mismatch by its whole area,
+so the bits spread as before. The ``cal`` run at tt went from 138 to 109 s
+of CPU, with the same trim code, gain and supply current.
+
 Noise, second attempt
 ---------------------
 

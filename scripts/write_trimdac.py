@@ -3,10 +3,12 @@
 
 Plain ngspice picks a binned model by the total width of an instance, and
 ngspice in HSPICE mode, which signoff runs, by the width of one finger.
-Every current-source bit is built from repeated instances of four unit
-fingers (the two smallest bits from one instance of one and two), so that a
-bit ratios to its LSB in HSPICE mode, and each group of four draws its own
-mismatch. Every other device keeps its finger and total width in one bin.
+Every current-source bit is built from repeated instances of sixteen unit
+fingers (the four smallest bits from one instance each), so that a bit
+ratios to its LSB in HSPICE mode, and the array followers are one instance
+of many fingers. The kit scales an instance's mismatch by its whole area,
+so a bit's current spreads as it would from separate units. Every other
+device keeps its finger and total width in one bin.
 
 The devices sit in rimcalamp_trimdac_inner, whose reference loops are open
 between each gain node and the gate of its loop follower, with both ends as
@@ -32,7 +34,7 @@ P_UNIT = (5, 12)
 N_SWITCH = (14.4, 0.9, 2, 1)
 P_SWITCH = (14.4, 1.05, 2, 2)
 
-# copies of the loop follower that drive each array's gate line
+# fingers of the array follower on each gate line, each a loop follower's size
 ARRAY_FOLLOWERS = 45
 
 # model bins of the kit (um); a size on an edge picks either side
@@ -92,9 +94,9 @@ class Netlist:
             self.mos(f"{prefix}_{i}", d, g, s, b, kind, w, l)
 
     def array(self, prefix, d, g, s, b, kind, count):
-        """count unit fingers, in instances of four where there are four."""
+        """count unit fingers, in instances of sixteen where there are sixteen."""
         w, l = N_UNIT if kind == "n" else P_UNIT
-        fingers = min(count, 4)
+        fingers = min(count, 16)
         for i in range(count // fingers):
             self.mos(f"{prefix}_{i}", d, g, s, b, kind, fingers * w, l, fingers, group=True)
 
@@ -190,7 +192,7 @@ def build():
     net.comment("nmos gate line")
     net.comment("The loop regulates a quiet copy of the gate line that carries only")
     net.comment("the reference and bias units. The array's line is driven open loop by")
-    net.comment(f"{ARRAY_FOLLOWERS} copies of one loop follower, so that the array's channel")
+    net.comment(f"a follower of {ARRAY_FOLLOWERS} loop followers' size, so that the array's channel")
     net.comment("charge, which jumps when cells switch off or Z overloads, never")
     net.comment("reaches the loop's integrator.")
     net.comment("15 units at 20 uA set the LSB")
@@ -201,12 +203,11 @@ def build():
     for i in range(3):
         net.mos(f"mfnq_{i}", "vdda", "nfollow", "nquiet", "vss", "n", 6, 1.2)
         net.mos(f"mdnq_{i}", "nquiet", "nquiet", "vss", "vss", "n", 2, 2.2)
-    net.comment(f"array follower, {ARRAY_FOLLOWERS} copies, about 200 uA at tt")
+    net.comment(f"array follower, {ARRAY_FOLLOWERS} fingers, about 200 uA at tt")
     net.comment("It pulls the 170 pF line back after an overload of Z")
     net.comment("has pushed the cells into triode and kicked the line through Cgd.")
-    for i in range(ARRAY_FOLLOWERS):
-        net.mos(f"mfna_{i}", "vdda", "ndrive", "ngate", "vss", "n", 6, 1.2)
-        net.mos(f"mdna_{i}", "ngate", "ngate", "vss", "vss", "n", 2, 2.2)
+    net.mos("mfna", "vdda", "ndrive", "ngate", "vss", "n", 6 * ARRAY_FOLLOWERS, 1.2, ARRAY_FOLLOWERS, group=True)
+    net.mos("mdna", "ngate", "ngate", "vss", "vss", "n", 2 * ARRAY_FOLLOWERS, 2.2, ARRAY_FOLLOWERS, group=True)
     net.comment("loop compensation")
     net.raw("xccn ndrive vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50")
     net.blank()
@@ -219,9 +220,8 @@ def build():
     net.units("mrp", "prefcommon", "pquiet", "vdda", "vdda", "p", 15)
     net.mos("mfpq", "vss", "pfollow", "pquiet", "pquiet", "p", 12, 1.2)
     net.mos("mdpq", "pquiet", "pquiet", "vdda", "vdda", "p", 2, 1.2)
-    for i in range(ARRAY_FOLLOWERS):
-        net.mos(f"mfpa_{i}", "vss", "pdrive", "pgate", "pgate", "p", 12, 1.2)
-        net.mos(f"mdpa_{i}", "pgate", "pgate", "vdda", "vdda", "p", 2, 1.2)
+    net.mos("mfpa", "vss", "pdrive", "pgate", "pgate", "p", 12 * ARRAY_FOLLOWERS, 1.2, ARRAY_FOLLOWERS, group=True)
+    net.mos("mdpa", "pgate", "pgate", "vdda", "vdda", "p", 2 * ARRAY_FOLLOWERS, 1.2, ARRAY_FOLLOWERS, group=True)
     net.comment("to vdda, so that the pmos line starts off and settles from above")
     net.raw("xccp vdda pdrive sky130_fd_pr__cap_mim_m3_1 w=50 l=50")
     net.blank()
@@ -270,7 +270,7 @@ def build():
         net.ndriver(f"dnd{k}", f"ndumpgate{k}", f"ndump{k}_b")
         net.pdriver(f"dpz{k}", f"pzgate{k}", f"psel{k}")
         net.pdriver(f"dpd{k}", f"pdumpgate{k}", f"pdump{k}")
-        net.comment("switches, Vdsat at full scale 0.28 to 0.63 V (n) and 0.43 to 0.93 V (p), ss_cold to ff_hot" if first else "switches")
+        net.comment("switches, Vdsat at full scale 0.27 to 0.62 V (n) and 0.43 to 0.92 V (p), ss_cold to ff_hot" if first else "switches")
         nw, nl, nfingers, ncopies = switch_shapes("n", k)
         pw, pl, pfingers, pcopies = switch_shapes("p", k)
         for i in range(ncopies):
@@ -283,7 +283,7 @@ def build():
         clamp = {9: 8, 8: 4, 7: 2}.get(k, 1.2)
         net.mos(f"kn{k}", "vss", "vcasn", f"ncommon{k}", "vdda", "p", clamp, 0.5)
         net.mos(f"kp{k}", "vdda", "vcasp", f"pcommon{k}", "vss", "n", clamp, 0.5)
-        net.comment("sources" if not first else "sources, in instances of four unit fingers")
+        net.comment("sources" if not first else "sources, in instances of sixteen unit fingers")
         net.array(f"csn{k}", f"ncommon{k}", "ngate", "vss", "vss", "n", count)
         net.array(f"csp{k}", f"pcommon{k}", "pgate", "vdda", "vdda", "p", count)
         net.blank()
