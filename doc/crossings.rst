@@ -6,11 +6,9 @@ allow corners that the locked list leaves out. Each block's shortest bench
 was run once at those crossings, and a headroom bench reads how far the
 core's and the DAC's output devices stay from the edge of saturation at the
 low supply. Neither run is part of CI. The figures below come from ``make
-crossings``, run on commit 3ab84a0, and ``make headroom``, run on the commit
-that made its bench print Z and one cell of every bit. Both hold the circuit
-of commit d65b8c0. ``make crossings`` uses the extracted core, and ``make
-headroom`` the schematic, since device probes need it. Neither takes
-mismatch samples.
+crossings`` and ``make headroom``, run on commit 1da2453. ``make crossings``
+uses the extracted core, and ``make headroom`` the schematic, since device
+probes need it. Neither takes mismatch samples.
 
 Corners
 -------
@@ -68,7 +66,7 @@ the only bench of the comparator, the level shifters and the input switches.
      - at least 50
      - 74.6
      - 112.9
-     - 119.3
+     - 119.2
      - 74.8
    * - Loop phase margin (deg)
      - at least 50
@@ -90,7 +88,7 @@ the only bench of the comparator, the level shifters and the input switches.
      - 0.98
    * - Bias settling after a 1 us ramp (us)
      - at most 2
-     - 0.028
+     - 0.027
      - 0
      - 0
      - 0.006
@@ -138,10 +136,10 @@ the only bench of the comparator, the level shifters and the input switches.
      - 3.995
    * - Offset after calibration (mV)
      - at most 2
-     - 0.14
-     - 0.28
-     - 0.07
-     - 0.23
+     - 0.70
+     - 0.25
+     - 0.20
+     - 0.22
    * - Calibration cycles
      - at most 64
      - 52
@@ -150,33 +148,33 @@ the only bench of the comparator, the level shifters and the input switches.
      - 52
    * - Drift of out, idle window (uV)
      - at most 400
-     - 5.8
+     - 9.7
      - 0.3
-     - 2.4
+     - 2.5
      - 0.04
    * - Drift of out, step window (uV)
      - at most 400
-     - 11.7
+     - 10.8
      - 0.07
-     - 1.4
+     - 1.3
      - 0.02
    * - Supply current after calibration (mA)
      - at most 3, tt only
      - 1.85
-     - 4.49
-     - 2.97
+     - 4.48
+     - 2.98
      - 2.63
 
 Every block works at every crossing and meets every row that applies
 there. The beta multiplier's resistor sets the bias, so the supply current
 follows the resistor corner as much as the devices. The specification
-bounds it at typical only, and the 4.49 mA at fast, hot and low
+bounds it at typical only, and the 4.48 mA at fast, hot and low
 resistance is the largest of these runs. The records configuration still
 prints the typical row as missed at cross_ff_hot_4v5, because a ``signoff
 sim`` run judges every row it measures. Low passives give the widest
 bandwidth, 119 MHz with slow devices, and high passives the narrowest, 74.6
-and 74.8 MHz. The capacitance at Z, mostly the kit's MIM, moves with the
-capacitor corner from 0.78 to 0.98 pF.
+and 74.8 MHz. The capacitance at Z moves with the capacitor corner, from
+0.78 to 0.98 pF.
 
 Headroom at 4.5 V
 -----------------
@@ -207,11 +205,11 @@ conduct.
      - 0.098 (csn0)
      - 1.60 to 2.69
    * - ss_cold
-     - 1, 219
+     - 1, 218
      - 0.236 (mp4)
      - 0.234 (mp4)
      - 0.237 (mp4)
-     - 0.095 (csn0)
+     - 0.097 (csn1)
      - 1.50 to 2.60
    * - ss_hot
      - 1, 13
@@ -225,32 +223,33 @@ conduct.
      - 0.549 (mn4)
      - 0.219 (mp6s)
      - 0.414 (mn6s)
-     - -0.009 (spz2)
+     - -0.010 (spz2)
      - 1.71 to 2.80
    * - sf_cold
-     - 1, 375
-     - 0.177 (mp4)
+     - 1, 377
+     - 0.176 (mp4)
      - 0.164 (mn2)
      - 0.178 (mp4)
      - 0.094 (csn0)
-     - 1.35 to 2.44
+     - 1.34 to 2.44
    * - fs_hot
-     - 0, 99
-     - 0.483 (mn4)
-     - 0.192 (mp6s)
+     - 0, 98
+     - 0.484 (mn4)
+     - 0.197 (mp6s)
      - 0.482 (mn4)
-     - 0.021 (sph)
-     - 1.86 to 2.94
+     - 0.027 (sph)
+     - 1.85 to 2.94
 
 Margins are in volts, with the worst device in brackets. Every core device
 keeps at least 0.16 V. The least is the X pair's NMOS (mn2) and the Z
 mirror's PMOS (mp4) at sf_cold, where thd_4v5 is still missed (see Design
 failures, section Core headroom at the hot and skewed corners). The DAC's
-bit-0 sources sit 0.1 V from the edge at most corners and at it at ff_hot,
-and at ff_hot's positive peak, with Z at 2.80 V, bit 2's PMOS switch is
-9 mV into triode. The row thd_4v5 still reads -71.8 dBc at ff_hot with the
-extracted core, and the calibrated offset there stays within 0.86 mV over
-mismatch, both in the whole run that the README names.
+smallest conducting sources keep about 0.1 V at tt, the cold corners and
+ss_hot, 0.04 V at fs_hot and none at ff_hot, and at ff_hot's positive peak,
+with Z at 2.80 V, bit 2's PMOS switch is 10 mV into triode. The row thd_4v5
+still reads -71.8 dBc at ff_hot with the extracted core, and the calibrated
+offset there stays within 0.81 mV over mismatch, both in the whole run that
+the README names.
 
 ``dac_headroom`` holds Z with a source swept over 1.0 to 3.2 V, which takes
 in Z at both peaks at every corner above, and checks one cell of every bit
@@ -272,10 +271,10 @@ in five states. Its worst conducting device in each state is below.
      - 0.054
      - 0.053
    * - ss_cold
-     - 0.094
+     - 0.095
      - 0.087
      - 0.144
-     - 0.102
+     - 0.103
      - 0.090
    * - ss_hot
      - -0.108
@@ -291,10 +290,10 @@ in five states. Its worst conducting device in each state is below.
      - -0.145
    * - sf_cold
      - 0.093
-     - 0.080
-     - 0.174
-     - 0.091
-     - 0.083
+     - 0.081
+     - 0.175
+     - 0.093
+     - 0.084
    * - fs_hot
      - -0.194
      - -0.248
@@ -303,14 +302,15 @@ in five states. Its worst conducting device in each state is below.
      - -0.048
 
 The negative margins at the hot corners belong to the switches at the ends
-of the sweep. At ff_hot the half-LSB NMOS switch (snh) keeps a positive
-margin for Z above 1.35 V and the PMOS switch of bit 2 (spz2) for Z below
-2.77 V. In the whole circuit Z reaches 2.80 V at ff_hot's positive peak,
-which is the 9 mV of triode in the table above. Beyond the sweep, Z goes
-where out's limits put it. The ``cal`` run of sf_cold sample 3 in CI,
-repeated with its waveforms written, holds Z at 0.50 V while out sits at
-its negative limit before the input returns, and out then comes within
-1.4 mV of its final level in 0.15 us.
+of the sweep. The same bench in 10 mV steps at ff_hot shows that the half-
+LSB NMOS switch (snh) keeps a positive margin for Z above 1.33 V and the
+PMOS switch of bit 2 (spz2) for Z below 2.79 V. In the whole circuit Z
+reaches 2.80 V at ff_hot's positive peak, where the headroom bench reads
+that switch 10 mV into triode. Beyond the sweep, Z goes where out's limits
+put it. The ``cal`` run of sf_cold sample 3 in the CI run of commit 3ab84a0,
+repeated with its waveforms written, holds Z at 0.50 V while out sits at its
+negative limit before the input returns, and out then comes within 1.4 mV of
+its final level in 0.15 us.
 
 The first ``dac_headroom`` run read margins of -0.25 to -0.53 V in the mid
 states outside calibration. The bench took its LSB from bit 0, which is off

@@ -243,7 +243,10 @@ is now drawn from instances of sixteen unit fingers and each array follower
 is one instance of 45 fingers, which cuts the whole circuit from 1,560
 devices to 1,004. The kit scales an instance's mismatch by its whole area,
 so the bits spread as before. The ``cal`` run at tt went from 138 to 109 s
-of CPU, with the same trim code, gain and supply current.
+of CPU, with the same trim code, gain and supply current. The regrouping
+changes which random draws each device takes, and the stretch row
+offset_calibrated_1mv, met with the earlier draws at 0.86 mV, reads 1.19 mV
+at ss_cold sample 3. It is listed as missed.
 
 Noise, second attempt
 ---------------------

@@ -163,9 +163,9 @@ order, with the fix and the run that covers each.
      - serious
      - ``cal`` prints out's drift across each window. The cause, the
        array's gate line kicked as the selected cells leave triode, is
-       mended by clamps at Z that keep the cells out of triode when out
-       overloads, 45 follower copies on each line, and reference loops that
-       run on quiet copies of the lines.
+       mended by clamps that limit how far Z falls when out overloads, a
+       follower of 45 fingers on each line, and reference loops that run
+       on quiet copies of the lines.
      - The rows cal_idle_drift and cal_step_drift at every corner and
        sample.
    * - R18
