@@ -1,15 +1,16 @@
 * Calibration controller in Icarus, with kit buffers around it
-.subckt rimcalamp_logic_side clk_in rst_n_in decision cal strobe sign m0 m1 m2 m3 m4 m5 m6 m7 m8 m9 done full_scale vccd vss
+.subckt rimcalamp_logic_side clk_in rst_n_in recalibrate_in decision cal strobe sign m0 m1 m2 m3 m4 m5 m6 m7 m8 m9 done full_scale vccd vss
 
 * input buffers
 xclock clk_in vss vss vccd vccd clk_buffered sky130_fd_sc_hd__buf_2
 xreset rst_n_in vss vss vccd vccd rst_n_buffered sky130_fd_sc_hd__buf_2
+xrecalibrate recalibrate_in vss vss vccd vccd recalibrate_buffered sky130_fd_sc_hd__buf_2
 xdecision decision vss vss vccd vccd decision_buffered sky130_fd_sc_hd__buf_2
 
 cdecision decision vss 40f $ wire from the comparator, 200 um
 
-aenter [%vd(clk_buffered vss) %vd(rst_n_buffered vss) %vd(decision_buffered vss)]
-+ [clk_digital rst_n_digital decision_digital] enter
+aenter [%vd(clk_buffered vss) %vd(rst_n_buffered vss) %vd(recalibrate_buffered vss) %vd(decision_buffered vss)]
++ [clk_digital rst_n_digital recalibrate_digital decision_digital] enter
 .model enter adc_bridge in_low={vccd/2} in_high={vccd/2} rise_delay=10p fall_delay=10p
 
 * Icarus misses a reset that is low from time zero, and the outputs would stay
@@ -20,10 +21,13 @@ aresetor [rst_n_digital power_on_digital] rst_n_controller either
 .model either d_or rise_delay=1p fall_delay=1p input_load=1f
 
 * The delay stands for the flip-flops' clock to output; ngspice's default is 1 ns.
-acontroller [clk_digital rst_n_controller decision_digital]
+* The code register stays on digital nodes, as the trim bits carry the same code.
+acontroller [clk_digital rst_n_controller recalibrate_digital decision_digital]
 + [cal_digital strobe_digital sign_digital
 +  m9_digital m8_digital m7_digital m6_digital m5_digital m4_digital m3_digital m2_digital m1_digital m0_digital
-+  done_digital full_scale_digital] controller
++  done_digital full_scale_digital
++  code10_digital code9_digital code8_digital code7_digital code6_digital code5_digital
++  code4_digital code3_digital code2_digital code1_digital code0_digital] controller
 .model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/rimcalamp_cal.vvp"] delay=350p
 
 aleave [cal_digital strobe_digital sign_digital

@@ -1,21 +1,23 @@
 `timescale 1ns/1ps
 
 // Power-up offset search of the amplifier by successive approximation on a
-// sign-magnitude current trim. After reset release it waits for the DAC
-// reference and the comparator to settle, takes the sign from a decision at
-// code zero, then tries each magnitude bit from the MSB and keeps it while the
-// decision still equals the sign. Every decision takes four clocks (set,
-// settle, strobe, capture), and all outputs come straight from flip-flops.
+// sign-magnitude current trim. After the synchronised reset release it waits
+// for the DAC reference and the comparator, decides the sign at code zero,
+// then keeps each magnitude bit from the MSB while the decision still equals
+// the sign, four clocks a decision. A rising edge on recalibrate reruns the
+// search, and code and full_scale hold the last result until it ends.
 module rimcalamp_cal (
-    input  logic       clk,
-    input  logic       rst_n,
-    input  logic       decision,
-    output logic       cal,
-    output logic       strobe,
-    output logic       sign,
-    output logic [9:0] magnitude,
-    output logic       done,
-    output logic       full_scale
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        recalibrate,
+    input  logic        decision,
+    output logic        cal,
+    output logic        strobe,
+    output logic        sign,
+    output logic [9:0]  magnitude,
+    output logic        done,
+    output logic        full_scale,
+    output logic [10:0] code
 );
 
     // eight settling cycles after reset release
@@ -39,6 +41,34 @@ module rimcalamp_cal (
     logic [9:0] kept;
     logic       keep;
 
+    // reset synchroniser
+    logic [1:0] reset_stages;
+    logic       reset_synced_n;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            reset_stages <= 2'b00;
+        else
+            reset_stages <= {reset_stages[0], 1'b1};
+    end
+
+    assign reset_synced_n = reset_stages[1];
+
+    // recalibrate synchroniser and edge detector
+    // The stages reset high, so that a request already high during reset
+    // counts as served by the search that follows reset release.
+    logic [2:0] recalibrate_stages;
+    logic       restart;
+
+    always_ff @(posedge clk or negedge reset_synced_n) begin
+        if (!reset_synced_n)
+            recalibrate_stages <= 3'b111;
+        else
+            recalibrate_stages <= {recalibrate_stages[1:0], recalibrate};
+    end
+
+    assign restart = recalibrate_stages[1] && !recalibrate_stages[2];
+
     // not yet overcorrected
     assign keep = (decision == sign);
 
@@ -48,8 +78,8 @@ module rimcalamp_cal (
             kept[step] = keep;
     end
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_synced_n) begin
+        if (!reset_synced_n) begin
             state      <= WAIT;
             wait_count <= '0;
             step       <= SIGN_STEP;
@@ -59,6 +89,16 @@ module rimcalamp_cal (
             magnitude  <= '0;
             done       <= 1'b0;
             full_scale <= 1'b0;
+            code       <= '0;
+        end else if (restart) begin
+            state      <= WAIT;
+            wait_count <= '0;
+            step       <= SIGN_STEP;
+            cal        <= 1'b1;
+            strobe     <= 1'b0;
+            sign       <= 1'b0;
+            magnitude  <= '0;
+            done       <= 1'b0;
         end else begin
             case (state)
                 WAIT: begin
@@ -85,6 +125,7 @@ module rimcalamp_cal (
                         state        <= SET;
                     end else if (step == 4'd0) begin
                         magnitude  <= kept;
+                        code       <= {sign, kept};
                         full_scale <= &kept;
                         done       <= 1'b1;
                         cal        <= 1'b0;

@@ -1,0 +1,3 @@
+module broken;
+    logic a
+endmodule
