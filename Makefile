@@ -22,6 +22,11 @@ typical: rtl
 	signoff sim $(CONFIG) cal --corner tt
 
 # the core's layout; Magic exits with 0 on a script error, so the GDS is checked
+# the controller through the stock OpenROAD flow, into build/flow
+.PHONY: flow
+flow:
+	bash flow/flow.sh
+
 .PHONY: layout layout-png
 layout:
 	rm -f build/layout/rimcalamp_cfoa.gds
