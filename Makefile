@@ -36,6 +36,13 @@ layout:
 layout-png: layout
 	$(or $(PYTHON_EXE),python3) scripts/layout_png.py build/layout/rimcalamp_cfoa.gds doc/rimcalamp_cfoa_layout.png
 
+# the datasheet's curves from one signoff run; RUN_LABEL names that run on each
+RUN ?= build/signoff/rimcalamp
+RUN_LABEL ?= $(RUN)
+.PHONY: datasheet-plots
+datasheet-plots:
+	$(PYTHON) scripts/datasheet_plots.py $(RUN) doc/datasheet "$(RUN_LABEL)"
+
 unit:
 	$(PYTHON) -m pytest -q tests
 
@@ -51,6 +58,26 @@ headroom: rtl
 crossings: rtl
 	mkdir -p build/records
 	signoff sim $(RECORDS) ac bias trim dac_loops cal --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/records/crossings > build/records/crossings.log 2>&1; status=$$?; cat build/records/crossings.log; exit $$status
+
+# records outside CI from the model: the calibration of 10,000 offsets, and
+# THD against swing at 4.5 V beside the transistors' thd runs
+MODEL_RECORDS := build/records/model
+.PHONY: calibration distortion
+
+calibration:
+	mkdir -p $(MODEL_RECORDS)
+	signoff sim $(CONFIG) model --corner $(CORNERS) --samples 0 -j $(JOBS) --out build/records/model_runs > $(MODEL_RECORDS)/model_runs.log 2>&1; status=$$?; \
+	$(PYTHON) model/calibration_record.py build/records/model_runs $(MODEL_RECORDS) > $(MODEL_RECORDS)/calibration.log 2>&1 || status=1; \
+	cat $(MODEL_RECORDS)/calibration.log; exit $$status
+
+# thd's own status is left out, as its sf_cold row is a known miss; the record
+# fails any corner whose thd figure is missing
+distortion: rtl
+	mkdir -p $(MODEL_RECORDS)
+	signoff sim $(CONFIG) model --corner $(CORNERS) --at vdd=4.5 --samples 0 -j $(JOBS) --out build/records/model_runs_4v5 > $(MODEL_RECORDS)/model_runs_4v5.log 2>&1; status=$$?; \
+	signoff sim $(CONFIG) thd --corner $(CORNERS) --samples 0 -j $(JOBS) --out build/records/thd_runs > $(MODEL_RECORDS)/thd_runs.log 2>&1; \
+	$(PYTHON) model/distortion_record.py build/records/model_runs_4v5 $(MODEL_RECORDS) build/records/thd_runs > $(MODEL_RECORDS)/distortion.log 2>&1 || status=1; \
+	cat $(MODEL_RECORDS)/distortion.log; exit $$status
 
 test: rtl unit signoff
 
