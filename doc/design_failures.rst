@@ -258,6 +258,28 @@ res_high_po unit and a 30 um square MIM on the core's PMOS gate line read
 -79.6 to -72.5, and the gain moved. The filter was not taken, and the
 stretch row stays missed.
 
+Noise, third attempt
+--------------------
+
+At tt the noise bench read 66.0 nV/rtHz, 76% of it from the bias block and
+most of that the channel thermal noise of the beta multiplier's unit, not
+its flicker noise. Current injected at 1 MHz showed the path. Per ampere on
+the core's 20 uA reference line, out moved 12.5 kV, and per ampere on the
+DAC's line 13.7 kV, so half the bias noise reaches the input through the
+DAC. In the core the NMOS follower's sink weighs 4.7 kV/A against 1.6 kV/A
+for the PMOS follower's source, with opposite signs, so the two cancel only
+a third. The PMOS cascode's reference line adds 6.2 kV/A, and the output
+diamond's sources under 20 V/A. A beta multiplier with its units at 2/12,
+45 kOhm and its PMOS mirror at 7/14, a third and a half of the old gm for
+the same current, read 39.9 nV/rtHz, with the NMOS Z mirror then the
+largest part. Settling after a 1 us ramp went from at most 0.03 us to 0.68
+to 0.99 us, as the reference followed the supply up to 4.2 V with a slower
+loop. The bias current spread from 11.4 to 36.6 uA over the corners, THD at
+ff_hot went from -71.8 to -68.8 dBc and bandwidth at sf_cold from 70.5 to
+68.8 MHz. The sizes were not taken. The rest of the circuit alone holds
+about 32 nV/rtHz, so the row stays out of reach of the bias block, and the
+change spent most of the settling margin.
+
 Bandwidth lost to the DAC at Z
 ------------------------------
 
