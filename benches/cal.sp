@@ -89,5 +89,9 @@ echo "full_scale = $&full_scale"
 echo "ngate_drift_uv = $&ngate_drift_uv"
 echo "pgate_drift_uv = $&pgate_drift_uv"
 echo "inp_hold_v = $&inp_hold_v"
+
+* out and the code against time, for the datasheet
+linearize v(out) v(vref) v(done) v(sign) v(m9) v(m8) v(m7) v(m6) v(m5) v(m4) v(m3) v(m2) v(m1) v(m0)
+wrdata calibration.txt v(out) v(vref) v(done) v(sign) v(m9) v(m8) v(m7) v(m6) v(m5) v(m4) v(m3) v(m2) v(m1) v(m0)
 .endc
 .end

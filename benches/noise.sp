@@ -26,5 +26,11 @@ rload out vref 10k
 noise v(out, vref) vin lin 1 1e6 1e6 1
 
 print all > noise_parts.txt
+
+* density over frequency, for the datasheet
+noise v(out, vref) vin dec 10 1e3 1e8 1
+* the sweep leaves its integrated noise as the current plot
+setplot previous
+wrdata noise_density.txt inoise_spectrum
 .endc
 .end
