@@ -338,3 +338,38 @@ which put 0.6 mA into Z, a state that the controller never sets at
 power-up, where its reset holds the code at zero. The bench now loads the
 DAC in its reset state and the core with the feedback cell, and reads
 0.03 us at ss_cold.
+
+Calibrated offset leaning positive
+----------------------------------
+
+The stretch row offset_calibrated_1mv read 1.03 mV at ss_cold sample 1,
+and the eight samples at ss_cold leaned positive by 0.31 mV on average,
+where the half-LSB source should centre them on zero. That sample ended at
+code 212. With the code forced and held in calibration, out settled 6.29 mV
+above vref at 212 and 3.04 mV at 213, an LSB of 3.25 mV at out, so 213 was
+the right code. The search had read out 0.84 mV below vref at its bit-0
+trial, 100 ns after the code changed, and dropped the bit. The comparator
+decided as out stood at every strobe, and its strobes moved the settled out
+by 1 uV. Y sat within 1 uV of vref in calibration, and the series switch
+dropped under 1 nV in use. The half-LSB source and the change to normal mode
+moved out by 0.46 LSB, as intended. The error came from vcasn. A switch that
+turns on takes its gate charge from that line, which fell 12 mV on its
+40 um MIM. The common nodes of every cell fell with it, and the NMOS
+reference loop, whose cascodes and sinks sit on vcasn, lifted the array's
+gate line 0.27 mV above its level for about 300 ns. At the strobe the array
+carried about one LSB too much, so that the trial read as overcorrected.
+Two attempts were measured with ``cal`` at ss_cold over eight samples.
+
+1. Four 40 um MIMs on each of vcasn and vcasp. The dip fell to 4 mV and the
+   samples read 0.06 to 0.42 mV, with a mean of +0.14 mV. The added
+   instances take their own random draws, which moved the other devices'
+   draws, so these are not the same samples.
+2. One 80 um MIM on each line, which keeps every device's draws. Samples 1,
+   3 and 8 and the run without mismatch moved up by one code and the rest
+   kept theirs. The samples read 0.01 to 0.44 mV, with a mean of -0.06 mV,
+   and the row is met. At tt they read 0.10 to 0.52 mV, with a mean of
+   +0.07 mV.
+
+The design keeps step 2. The MIM stands in the schematic as one instance.
+A layout would draw it as an array of 30 um units, the largest that the
+kit's generator draws.

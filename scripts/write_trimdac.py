@@ -170,7 +170,10 @@ def build():
     net.comment("follower supplies the gate charge of the switches, 10.7 uA")
     net.mos("mfcn", "vdda", "vcasnhigh", "vcasn", "vss", "n", 2.4, 0.5, 2)
     net.units("mvn", "vcasn", "nquiet", "vss", "vss", "n", 8)
-    net.raw("xcvn vcasn vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40")
+    net.comment("Each switch that turns on takes its gate charge from vcasn. An 80 um")
+    net.comment("MIM holds the dip near 4 mV, so that the common nodes and the gate")
+    net.comment("line have settled by the strobe. With 40 um the search dropped bits.")
+    net.raw("xcvn vcasn vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80")
     net.blank()
 
     net.comment("pmos common-node level, mirror of the nmos one")
@@ -186,7 +189,7 @@ def build():
     net.comment("follower takes the gate charge that the drivers dump, 10.7 uA")
     net.mos("mfcp", "vss", "vcasplow", "vcasp", "vcasp", "p", 4.8, 0.5)
     net.units("mvp", "vcasp", "pquiet", "vdda", "vdda", "p", 8)
-    net.raw("xcvp vcasp vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40")
+    net.raw("xcvp vcasp vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80")
     net.blank()
 
     net.comment("nmos gate line")
