@@ -23,9 +23,12 @@ typical: rtl
 
 # the core's layout; Magic exits with 0 on a script error, so the GDS is checked
 # the controller through the stock OpenROAD flow, into build/flow
-.PHONY: flow
+.PHONY: flow flow-png
 flow:
 	bash flow/flow.sh
+
+flow-png: flow
+	$(or $(PYTHON_EXE),python3) scripts/layout_png.py build/flow/results/sky130hd/rimcalamp_cal/base/6_final.gds doc/datasheet/controller_layout.png 600
 
 .PHONY: layout layout-png
 layout:

@@ -51,10 +51,10 @@ bench or run that now covers it. A row whose test does not exist yet says so.
        diamond's NMOS follower ran out of room at the negative peak.
      - serious
      - Headroom at both ends at 4.5 V, with wide output pairs.
-     - ``thd`` at ff_hot and 4.5 V, which still misses, now from the Z
-       cascodes' headroom (pending). The output diamond's own headroom bench
-       is not built yet, because device operating points are not readable
-       in signoff's runs.
+     - ``thd`` at ff_hot and 4.5 V. ``make headroom`` reads each output
+       device's margin on the schematic outside CI, since device operating
+       points are not readable in signoff's extracted runs (document
+       Crossings).
    * - R6
      - The MSB decision needs the DAC reference within about 0.6%, which a
        few uA into several pF could not reach by reset release.
@@ -67,8 +67,8 @@ bench or run that now covers it. A row whose test does not exist yet says so.
      - The search leaves 0 to 1 LSB of one sign, 1.82 mV at ff_hot.
      - moderate
      - A half-LSB source in the sign's direction after the search.
-     - ``cal`` offset_mv at every corner and sample. The logic bench's
-       offsets of (k + 0.95) and (k + 0.05) LSB are not built yet.
+     - ``cal`` offset_mv at every corner and sample, and the logic bench's
+       offsets of (k + 0.95) and (k + 0.05) LSB in both signs.
    * - R8
      - The noise budget left out rx and the source resistor, and a fully-on
        NMOS switch gave negative noise in .noise.
@@ -220,15 +220,17 @@ order, with the fix and the run that covers each.
      - serious
      - The slip goes into a block that stays a schematic, with two fault
        entries on one patch.
-     - Not built yet. It comes with the model and stays pending.
+     - ``feedback_rf_long_bandwidth`` and ``feedback_rf_long_model``, Rf
+       drawn half as long again, fail bw_closed_loop and model_bw.
    * - R26
      - A finger swap between equal devices is invisible to lvs, and a wait
        one cycle short passes a bound of 64 cycles.
      - serious
      - The layout fault leaves one drain strip floating. The logic fault
        comes with the logic bench.
-     - The fault of ``signoff/rimcalamp_cfoa.toml`` fails lvs. The logic
-       fault is not built yet and stays pending.
+     - The fault of ``signoff/rimcalamp_cfoa.toml`` fails lvs.
+       ``logic_keep_ignores_sign`` fails the logic bench, which also checks
+       the exact done cycle.
    * - R27
      - CI time was budgeted before the skewed rows, the extracted core and
        the layout checks were added.

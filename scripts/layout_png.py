@@ -33,4 +33,6 @@ def main(gds, png, width=1200):
 
 
 if __name__ == "__main__":
-    main(*sys.argv[1:3])
+    if len(sys.argv) not in (3, 4):
+        sys.exit("usage: layout_png.py GDS PNG [WIDTH]")
+    main(*sys.argv[1:3], *[int(word) for word in sys.argv[3:]])

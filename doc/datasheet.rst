@@ -1,0 +1,804 @@
+rimcalamp
+=========
+
+Current-feedback ADC driver with power-up offset calibration
+-------------------------------------------------------------
+
+rimcalamp drives the ADC of an image sensor's column readout. It amplifies
+by 4 V/V with at least 50 MHz of closed-loop bandwidth into 2 pF and
+10 kOhm, from one 4.5 to 5.5 V supply over -40 to 85 C, in SKY130 with the
+5 V g5v0d10v5 devices. At power-up it opens its input and ties the
+amplifier's input to the reference, and a successive-approximation search on the 1.8 V rail sets a sign and
+10-bit current trim at the Z node until the output sits on the reference.
+The search takes 54 clock cycles of the 20 MHz clock after reset release,
+and it can be run again at any time without a power cycle.
+
+Block diagram
+-------------
+
+::
+
+            vref                                              vref
+             |                                                 |
+ inp --[series switch]--+-- Y  input diamond  X --+---[Rg]-----+
+                        |                         |
+             [shunt switch to vref]             [Rf]
+                                                  |
+           translinear mirrors copy I(X) into Z   |
+                        |                         |
+       trim DAC ------- Z -- Cz, output diamond --+-- out --> 2 pF, 10 kOhm
+                                                  |
+                         comparator (out - vref) -+
+                                   |
+     level shifters (5 V and 1.8 V) <-> rimcalamp_cal (clk, rst_n,
+                               recalibrate, done, code, full_scale)
+       bias: beta multiplier with start-up, feeding every analog block
+
+The input diamond carries Y to X. Its output pair's currents are copied
+into Z by NMOS and PMOS mirrors, so that Z integrates the error current at
+X on its capacitance, and the output diamond buffers Z to out. Rf and Rg
+are res_high_po units, and their ratio sets the gain. The trim DAC steers
+a current of either sign into Z, which moves out by that current times
+Rf + G rx over the mirror gain. The comparator compares out with vref
+while the controller searches.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Kind
+     - Description
+   * - vdda
+     - supply
+     - 4.5 to 5.5 V analog supply
+   * - vccd
+     - supply
+     - 1.8 V logic rail (1.6 to 1.95 V)
+   * - vss
+     - ground
+     - common ground and substrate
+   * - inp
+     - analog in
+     - signal input, through the series switch to Y
+   * - inm
+     - analog
+     - X node, for test only
+   * - out
+     - analog out
+     - 1 Vpp around vref
+   * - vref
+     - analog in
+     - mid-rail reference, vdda/2; Rg returns here
+   * - clk
+     - 1.8 V in
+     - 20 MHz calibration clock
+   * - rst_n
+     - 1.8 V in
+     - asynchronous reset, active low; calibration starts on its release
+   * - recalibrate
+     - 1.8 V in
+     - a rising edge reruns the search
+   * - done
+     - 1.8 V out
+     - high once the trim code is final
+   * - code[10:0]
+     - 1.8 V out
+     - last final code, sign in bit 10 and magnitude below
+   * - full_scale
+     - 1.8 V out
+     - the last search ended at full scale, so the offset was out of range
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - vdda
+     - 4.5
+     - 5.0
+     - 5.5
+     - V
+   * - vccd
+     - 1.6
+     - 1.8
+     - 1.95
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 85
+     - C
+   * - clk frequency
+     -
+     - 20
+     -
+     - MHz
+   * - Source resistance at inp
+     -
+     - 1
+     -
+     - kOhm
+   * - Load at out
+     -
+     - 2 pF and 10 kOhm to vref
+     -
+     -
+   * - Output swing
+     -
+     - 1
+     -
+     - Vpp
+
+Electrical characteristics
+--------------------------
+
+Minimum and maximum are taken over the six corners (tt, ss_cold, ss_hot,
+ff_hot, sf_cold and fs_hot) and, for the extracted rows of the whole
+circuit, over the fixed-seed mismatch samples, 8 at the first four corners
+and 4 at sf_cold and fs_hot. Typical is tt without mismatch, at 5 V and
+27 C, and the trim range has no extracted run without mismatch. The extracted figures come from ``signoff run
+signoff/rimcalamp.toml`` of commit 014f616, with the CFOA core drawn in
+Magic and extracted and every other block a schematic. The schematic
+figures come from ``signoff sim signoff/rimcalamp.toml ac bias cal thd trim
+dac_loops noise model --schematic --samples 0`` at the six corners of the
+same commit, without mismatch. The core's schematic carries no wire or well
+loads, so its bandwidth reads high. The model rows come from the model
+bench in the extracted run. A signed offset after calibration is out
+against vref in the idle window, divided by 4. The supply current and the
+noise are judged at tt only, and their schematic spread over the corners
+is given for reading.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Conditions
+     - Netlist
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Unit
+   * - Closed-loop gain
+     - after calibration
+     - extracted
+     - 3.924
+     - 4.005
+     - 4.047
+     - 3.92 to 4.08
+     - V/V
+   * - 
+     -
+     - schematic
+     - 3.962
+     - 4.006
+     - 4.012
+     -
+     -
+   * - -3 dB bandwidth
+     - gain 4, 2 pF and 10 kOhm
+     - extracted
+     - 71.3
+     - 96.4
+     - 117.1
+     - at least 50
+     - MHz
+   * - 
+     -
+     - schematic
+     - 85.3
+     - 122.5
+     - 150.6
+     -
+     -
+   * - Loop phase margin
+     -
+     - extracted
+     - 64.2
+     - 65.2
+     - 69.4
+     - at least 50
+     - deg
+   * - 
+     -
+     - schematic
+     - 64.1
+     - 65.1
+     - 69.6
+     -
+     -
+   * - THD
+     - 1 Vpp, 1 MHz, vdda 4.5 V
+     - extracted
+     - -81.3
+     - -81.3
+     - -57.6
+     - at most -60
+     - dBc
+   * - 
+     -
+     - schematic
+     - -81.9
+     - -81.9
+     - -57.6
+     -
+     -
+   * - Offset before calibration
+     - input-referred
+     - extracted
+     - -158.2
+     - 75.0
+     - 297.1
+     - reported
+     - mV
+   * - 
+     -
+     - schematic
+     - -152.5
+     - 74.2
+     - 297.4
+     -
+     -
+   * - Offset after calibration
+     - input-referred
+     - extracted
+     - -0.92
+     - 0.33
+     - 0.64
+     - within 2
+     - mV
+   * - 
+     -
+     - schematic
+     - -0.54
+     - 0.29
+     - 0.36
+     -
+     -
+   * - Calibration time
+     - reset release to done
+     - extracted
+     - 54
+     - 54
+     - 54
+     - at most 64
+     - cycles
+   * - 
+     -
+     - schematic
+     - 54
+     - 54
+     - 54
+     -
+     -
+   * - Drift of out after calibration
+     - idle window, 0.35 us
+     - extracted
+     - 0.02
+     - 2.0
+     - 68.6
+     - at most 400
+     - uV
+   * - 
+     -
+     - schematic
+     - 0.20
+     - 2.3
+     - 72.7
+     -
+     -
+   * - Trim range beyond the untrimmed offset
+     - input-referred
+     - extracted
+     - 217.6
+     -
+     - 408.9
+     - at least 0
+     - mV
+   * - 
+     -
+     - schematic
+     - 217.9
+     - 322.6
+     - 409.0
+     -
+     -
+   * - Analog supply current
+     - after calibration
+     - extracted
+     -
+     - 2.88
+     -
+     - at most 3 at tt
+     - mA
+   * - 
+     -
+     - schematic
+     - 1.86
+     - 2.88
+     - 4.77
+     -
+     -
+   * - Input-referred noise
+     - 1 MHz, from .noise
+     - extracted
+     -
+     - 66.3
+     -
+     - at most 10 at tt (stretch)
+     - nV/rtHz
+   * - 
+     -
+     - schematic
+     - 43.9
+     - 66.0
+     - 184.2
+     -
+     -
+   * - Bias settling
+     - to 5%, after a 1 us ramp
+     - extracted
+     - 0
+     - 0.007
+     - 0.027
+     - at most 2
+     - us
+   * - 
+     -
+     - schematic
+     - 0
+     - 0
+     - 0.020
+     -
+     -
+   * - Model bandwidth
+     - from the block runs
+     - model
+     - 72.4
+     - 95.4
+     - 114.9
+     - at least 50
+     - MHz
+   * - Model bandwidth error
+     - against the transistors
+     - model
+     - 0.01
+     - 1.02
+     - 2.14
+     - at most 10
+     - %
+
+THD at 4.5 V misses its limit at sf_cold, where the X pair's NMOS and the
+output sink keep the least drain voltage of the core. It is met at the
+other five corners. The noise density at 1 MHz misses its stretch limit,
+about three quarters of it from the bias block. Both are listed as missed
+with their attempts in the document Design failures. The stretch limit of
+1 mV on the calibrated offset is met at every corner and sample.
+
+
+Calibration sequence
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Clock cycles
+     - What happens
+   * - Reset
+     - asynchronous
+     - rst_n low clears the search at once. cal is high, so the shunt switch
+       ties Y to vref, the series switch is open, the comparator is powered
+       and the trim is zero.
+   * - Release
+     - 2
+     - rst_n rises and passes through a two-flop synchroniser.
+   * - Wait
+     - 8
+     - the DAC's reference and the comparator settle
+   * - Sign
+     - 4
+     - one decision at code zero gives the sign
+   * - Magnitude
+     - 40
+     - ten decisions of four clocks (set, settle, strobe, capture), MSB
+       first, each bit kept while out stays on the sign's side of vref
+   * - Done
+     -
+     - done rises, cal falls, the shunt switch opens, the series switch
+       closes, the comparator powers down and a half-LSB source in the
+       direction of the sign centres the residual. code and full_scale take
+       the result.
+
+Reset release to done takes 54 cycles, 2.7 us at 20 MHz, against the
+specification's 64. The bias settles within 2 us of the end of the supply
+ramp at every corner, and the benches release rst_n 3 us after it. A rising edge on recalibrate, synchronised like
+rst_n, restarts the sequence from the wait in 55 cycles, also in the middle
+of a search. Through a recalibration done is low, out follows the trial
+codes and code and full_scale keep the last result until the new one is
+final.
+
+Application circuit
+-------------------
+
+::
+
+            column signal, 1 kOhm          ADC input
+                  |                           ^
+                  +---- inp      out ---------+--- 2 pF to vss
+                                              +--- 10 kOhm to vref
+   vdda/2 reference, low impedance ---- vref
+   4.5 to 5.5 V ----------------------- vdda
+   1.8 V logic rail ------------------- vccd
+   20 MHz clock, reset after settling - clk, rst_n
+
+Drive vref from a low-impedance mid-rail source, since Rg and the load
+return to it. The input need not sit at vref during calibration, because
+the series switch opens. out leaves vref by the trial codes during the
+search, so the ADC should ignore it until done rises.
+
+Typical curves
+--------------
+
+The curves are drawn by ``make datasheet-plots`` (``scripts/datasheet_plots.py``)
+from the run folder of the extracted run above, and each names that run.
+
+.. image:: datasheet/closed_loop.png
+
+The closed-loop response at each corner, from the ``ac`` bench after its DC
+trim search. It falls 3 dB at 71 MHz at sf_cold and 117 MHz at ff_hot, with
+at most 0.22 dB of peaking.
+
+.. image:: datasheet/loop_gain.png
+
+Loop gain and phase from the Tian probe between the output diamond and the
+feedback network. The loop crosses over at 42 to 61 MHz with 64 to 69 degrees
+of margin. The model places the output pole at 197 to 254 MHz and the Z
+mirrors' pole at 210 to 263 MHz, and these two set the margin.
+
+.. image:: datasheet/thd_spectrum.png
+
+The output spectrum at sf_cold and 4.5 V, the worst corner, at 1.06 Vpp and
+1 MHz after a calibration. HD2 dominates. The model's record below gives
+its source.
+
+.. image:: datasheet/calibration.png
+
+The calibration at tt without mismatch. out sits 0.3 V above vref in reset
+with the trim at zero, then follows the trial codes. The dotted line is
+done. The search ends on code +61, and out returns to vref when the series
+switch closes. The bench holds the input away from vref until 7.25 us and
+steps it by 100 mV at 7.95 us.
+
+.. image:: datasheet/offset.png
+
+The input-referred offset of every corner and sample before and after
+calibration. The residuals lie within 0.92 mV of zero in both signs.
+
+.. image:: datasheet/noise.png
+
+The input-referred noise density at tt from ``.noise`` on the calibrated
+circuit in normal mode. The bias block's noise, carried into the core's and
+the DAC's currents, is filtered off above a few MHz.
+
+Model
+-----
+
+``model/rimcalamp_model.py`` holds the error and noise model. The ``model``
+bench runs short decks of the blocks at each corner, with the same netlist
+as the other benches, and reads from them Rf and Rg, the input diamond's
+gain and its resistance rx at X, the Z mirrors' current gain, the output
+diamond's gain, the Z node's impedance with X in its feedback network, the
+DAC's currents bit by bit and the comparator's offset and noise. The closed
+loop is G alpha over 1 + (Rf + G rx)/(k beta Zt), evaluated over frequency
+from those responses, and its -3 dB point is compared with the ``ac``
+bench's circuit simulated in the same run. The offset before calibration is
+the diamond's offset at an open X times G plus the current into a held Z
+times (Rf + G rx)/k. The offset after calibration plays the controller's
+search on that offset and the DAC's measured steps, and its bound adds half
+a step of the worst DNL, the comparator's offset and three sigma of its
+noise. The noise sums each block's part of ``.noise`` as referred to out,
+with the resistors' and the switch's thermal noise, over the closed-loop
+gain at 1 MHz. The figures below come from the extracted run above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Bandwidth, model (MHz)
+     - Transistors (MHz)
+     - Error (%)
+     - Offset before, model (mV)
+     - Transistors (mV)
+     - Offset after, model (mV)
+     - Transistors (mV)
+     - Bound after, model (mV)
+     - Noise, model (nV/rtHz)
+     - Transistors (nV/rtHz)
+   * - tt
+     - 95.39
+     - 96.38
+     - 1.02
+     - 75
+     - 75
+     - -0.51
+     - -0.33
+     - 0.77
+     - 66.3
+     - 66.3
+   * - ss_cold
+     - 74.79
+     - 74.79
+     - 0.01
+     - 180.8
+     - 180.9
+     - 0.01
+     - -0.12
+     - 0.61
+     - 117.7
+     - 117.6
+   * - ss_hot
+     - 77.08
+     - 78.31
+     - 1.58
+     - 18.8
+     - 18.8
+     - 0.45
+     - 0.46
+     - 0.95
+     - 55.5
+     - 55.5
+   * - ff_hot
+     - 114.87
+     - 117.06
+     - 1.87
+     - -50.2
+     - -50
+     - 0.55
+     - 0.58
+     - 1
+     - 43.7
+     - 43.7
+   * - sf_cold
+     - 72.41
+     - 71.25
+     - 1.62
+     - 317.8
+     - 297.4
+     - 0.34
+     - -0.51
+     - 0.52
+     - 185.5
+     - 184.8
+   * - fs_hot
+     - 89.92
+     - 91.88
+     - 2.14
+     - -152.7
+     - -152.3
+     - -0.11
+     - 0.11
+     - 1.1
+     - 63.2
+     - 63.1
+
+Only the bandwidth error is a limit of the specification, at most 10% at
+every corner, and the project holds the model's own bandwidth to at least
+50 MHz. The model's offset before calibration is linearised at the trimmed
+point, which reads 20 mV high at sf_cold, where the X pair carries 0.4 mA
+of trim at code zero. The model's offset after calibration differs from the
+transistors' by up to 0.85 mV at sf_cold, within one LSB of that corner
+(0.84 to 1.78 mV over the corners), and the transistors' figures stay
+within the model's bound at every corner.
+
+Calibration of 10,000 offsets
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make calibration`` runs the model bench at the six corners of commit
+014f616 and passes 10,000 untrimmed offsets a corner through the
+controller's search on the model, with the comparator's offset and a seeded
+draw of its noise at every decision. The offsets spread evenly over the
+DAC's full scale and a fifth beyond it. That full scale is 0.84 to 1.81 V
+input-referred, past what out can swing, so the offsets beyond about
+0.3 V exercise only the search and the DAC's steps. The trim_range row
+holds the transistors to the offsets they meet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Full scale (mV)
+     - Worst residual (mV)
+     - Over 1 mV
+     - Over 2 mV
+     - Sign 0 mean and sigma (mV)
+     - Sign 1 mean and sigma (mV)
+     - Full scale inside the range
+   * - tt
+     - 1260
+     - 0.88
+     - 0
+     - 0
+     - -0.03, 0.36
+     - +0.05, 0.35
+     - 0
+   * - ss_cold
+     - 844
+     - 0.77
+     - 0
+     - 0
+     - -0.02, 0.24
+     - +0.05, 0.24
+     - 0
+   * - ss_hot
+     - 1398
+     - 1.14
+     - 6
+     - 0
+     - -0.04, 0.40
+     - +0.06, 0.40
+     - 0
+   * - ff_hot
+     - 1806
+     - 1.09
+     - 13
+     - 0
+     - -0.04, 0.52
+     - +0.04, 0.51
+     - 0
+   * - sf_cold
+     - 886
+     - 0.52
+     - 0
+     - 0
+     - -0.02, 0.26
+     - +0.03, 0.25
+     - 0
+   * - fs_hot
+     - 1585
+     - 1.39
+     - 20
+     - 0
+     - -0.05, 0.45
+     - +0.07, 0.45
+     - 0
+
+No offset within the range ends over 2 mV or at full scale. Residuals over
+1 mV come from the hot corners, whose LSB is 1.4 to 1.8 mV, and reach
+1.39 mV at fs_hot. Offsets past full scale end at code 1023, which the
+controller reports on full_scale, as the logic bench checks.
+
+.. image:: datasheet/model_calibration.png
+
+THD against swing
+~~~~~~~~~~~~~~~~~
+
+``make distortion`` sweeps the trimmed top slowly at 4.5 V at each corner,
+fits out, X and Z to polynomials, and splits the static nonlinearity into
+the input diamond's transfer, which is outside the loop, the current the Z
+node needs, and the output diamond, whose harmonics the loop gain at 2 and
+3 MHz divides. The transistors' column is the ``thd`` bench at 1 Vpp in the
+same record.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model, 1 Vpp (dBc)
+     - Input diamond (dBc)
+     - Z current (dBc)
+     - Output diamond (dBc)
+     - Transistors, 1 Vpp (dBc)
+   * - tt
+     - -86.6
+     - -89.8
+     - -93.5
+     - -97.7
+     - -81.3
+   * - ss_cold
+     - -73.4
+     - -75.1
+     - -81.4
+     - -82.8
+     - -75.2
+   * - ss_hot
+     - -76.1
+     - -73.4
+     - -84.2
+     - -103.4
+     - -74.7
+   * - ff_hot
+     - -72.9
+     - -68.7
+     - -76.4
+     - -96.4
+     - -71.8
+   * - sf_cold
+     - -57.5
+     - -55.6
+     - -68.3
+     - -73.2
+     - -57.6
+   * - fs_hot
+     - -64.6
+     - -64.2
+     - -81.9
+     - -91.2
+     - -68.6
+
+At sf_cold the input diamond's own transfer, with 0.41 mA of trim current
+in its X pair, sets the THD, and more loop gain would not reduce it. The
+model puts THD at sf_cold under -60 dBc below about 0.75 Vpp.
+
+.. image:: datasheet/model_distortion.png
+
+Calibration logic
+-----------------
+
+rimcalamp_cal is synthesisable SystemVerilog on the 1.8 V rail. Its 43
+flip-flops drive every output directly. The ``logic`` bench closes the loop
+around a behavioural model of the analog side in Icarus (offset, LSB,
+comparator offset and seeded noise, the DAC's sign convention and its
+half-LSB source), and the ``flow`` bench runs the kit's stock OpenROAD flow
+on sky130hd with ``flow/flow.sh``. Both run in the extracted run above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Result
+     - Limit
+   * - Failed cases of the self-checking bench
+     - 0 of 4180
+     - 0
+   * - Outputs unknown after reset, 330 samples of 26 output bits
+     - 0
+     - 0
+   * - Worst setup slack, ss_n40C_1v60 and ff_n40C_1v95, 5% derate
+     - 36.50 ns
+     - at least 0
+   * - Worst hold slack, same corners
+     - 0.117 ns
+     - at least 0
+   * - Detailed-routing, antenna and DRC violations
+     - 0
+     - 0
+   * - Cells, fill and taps left out
+     - 244
+     -
+   * - Cell area and die
+     - 2628 um2 in 90.45 by 90.45 um
+     -
+
+The bench's cases cover every magnitude at k + 0.05 and k + 0.95 LSB in
+both signs, zero, full scale and beyond it, noisy comparators, resets in
+the middle of a search and recalibrations as levels and pulses, also in the
+middle of a search. It checks the final code against a reference model,
+the cycle count against 64 and against the exact 54, the full-scale flag,
+done, cal and the held result.
+
+The routed controller, from ``make flow-png``:
+
+.. image:: datasheet/controller_layout.png
+
+Layout
+------
+
+The CFOA core is drawn in Magic by ``layout/rimcalamp_cfoa.tcl`` from the
+kit's device generators, with the Z mirror pairs and the current-source
+groups in common centroid and each diamond device in its own well. Its
+configuration of kind analog, ``signoff/rimcalamp_cfoa.toml``, checks DRC,
+LVS and extraction and holds the core alone to the bandwidth at every
+corner. The other analog blocks are schematics with estimated wire loads.
+
+.. image:: rimcalamp_cfoa_layout.png
+
