@@ -171,7 +171,13 @@ a magnitude bit kept on the wrong decision fails the logic bench. The
 drawn core's configuration plants a floating finger that LVS catches.
 
 `make test` is the test command, and `.ci/run` runs it from a clean tree.
-CITIME
+On a clean clone of commit b6156fa with an empty HOME, `.ci/run` took
+13 min 59 s on 8 cores and 95 min of CPU (user time), against a budget of
+120 min of wall time and 200 min of CPU. It ended in SIGNOFF OPEN for
+rimcalamp, whose one failed row, thd_4v5 at sf_cold, is on the pending
+list, and SIGNOFF PASS for rimcalamp_cfoa. CPU time varied by about a
+quarter between identical runs on this host. The flow takes about 2 min of
+it, and the longest single simulation is `thd` at ff_hot, about 3.6 min.
 Magic, Netgen and KLayout draw and check the core. Python 3 with NumPy and
 pytest runs the measurement scripts, the model and their tests, and
 matplotlib draws the datasheet's curves and the records' plots.
