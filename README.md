@@ -177,7 +177,7 @@ On a clean clone of commit b6156fa with an empty HOME, `.ci/run` took
 rimcalamp, whose one failed row, thd_4v5 at sf_cold, is on the pending
 list, and SIGNOFF PASS for rimcalamp_cfoa. CPU time varied by about a
 quarter between identical runs on this host. The flow takes about 2 min of
-it, and the longest single simulation is `thd` at ff_hot, about 3.6 min.
+it, and the longest single simulation, `thd` at ss_cold, took 2.4 min.
 Magic, Netgen and KLayout draw and check the core. Python 3 with NumPy and
 pytest runs the measurement scripts, the model and their tests, and
 matplotlib draws the datasheet's curves and the records' plots.
