@@ -196,7 +196,7 @@ def main(arguments):
             closed_loop(run, output, source),
             loop_gain(run, output, source),
             thd_spectrum(run, output, source, "sf_cold_vdd_4.5"),
-            calibration(run, output, source, "tt_sample_1"),
+            calibration(run, output, source, "tt"),
             offsets(run, output, source),
             noise(run, output, source),
         ]

@@ -189,7 +189,7 @@ def build():
     net.comment("follower takes the gate charge that the drivers dump, 10.7 uA")
     net.mos("mfcp", "vss", "vcasplow", "vcasp", "vcasp", "p", 4.8, 0.5)
     net.units("mvp", "vcasp", "pquiet", "vdda", "vdda", "p", 8)
-    net.raw("xcvp vcasp vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80")
+    net.raw("xcvp vcasp vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40")
     net.blank()
 
     net.comment("nmos gate line")
@@ -337,4 +337,6 @@ def build():
     return "\n".join(net.lines) + "\n"
 
 
+if len(sys.argv) > 2 or CELL.name.startswith("-"):
+    sys.exit("usage: write_trimdac.py [NETLIST]")
 CELL.write_text(build())
