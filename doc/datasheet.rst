@@ -146,7 +146,7 @@ ff_hot, sf_cold and fs_hot) and, for the extracted rows of the whole
 circuit, over the fixed-seed mismatch samples, 8 at the first four corners
 and 4 at sf_cold and fs_hot. Typical is tt without mismatch, at 5 V and
 27 C, and the trim range has no extracted run without mismatch. The extracted figures come from ``signoff run
-signoff/rimcalamp.toml`` of commit 014f616, with the CFOA core drawn in
+signoff/rimcalamp.toml`` of commit 302e774, with the CFOA core drawn in
 Magic and extracted and every other block a schematic. The schematic
 figures come from ``signoff sim signoff/rimcalamp.toml ac bias cal thd trim
 dac_loops noise model --schematic --samples 0`` at the six corners of the
@@ -176,7 +176,7 @@ is given for reading.
      - 4.047
      - 3.92 to 4.08
      - V/V
-   * - 
+   * -
      -
      - schematic
      - 3.962
@@ -192,7 +192,7 @@ is given for reading.
      - 117.1
      - at least 50
      - MHz
-   * - 
+   * -
      -
      - schematic
      - 85.3
@@ -208,7 +208,7 @@ is given for reading.
      - 69.4
      - at least 50
      - deg
-   * - 
+   * -
      -
      - schematic
      - 64.1
@@ -224,7 +224,7 @@ is given for reading.
      - -57.6
      - at most -60
      - dBc
-   * - 
+   * -
      -
      - schematic
      - -81.9
@@ -240,7 +240,7 @@ is given for reading.
      - 297.1
      - reported
      - mV
-   * - 
+   * -
      -
      - schematic
      - -152.5
@@ -256,7 +256,7 @@ is given for reading.
      - 0.64
      - within 2
      - mV
-   * - 
+   * -
      -
      - schematic
      - -0.54
@@ -272,7 +272,7 @@ is given for reading.
      - 54
      - at most 64
      - cycles
-   * - 
+   * -
      -
      - schematic
      - 54
@@ -285,10 +285,10 @@ is given for reading.
      - extracted
      - 0.02
      - 2.0
-     - 68.6
+     - 68.7
      - at most 400
      - uV
-   * - 
+   * -
      -
      - schematic
      - 0.20
@@ -304,7 +304,7 @@ is given for reading.
      - 408.9
      - at least 0
      - mV
-   * - 
+   * -
      -
      - schematic
      - 217.9
@@ -320,7 +320,7 @@ is given for reading.
      -
      - at most 3 at tt
      - mA
-   * - 
+   * -
      -
      - schematic
      - 1.86
@@ -336,10 +336,10 @@ is given for reading.
      -
      - at most 10 at tt (stretch)
      - nV/rtHz
-   * - 
+   * -
      -
      - schematic
-     - 43.9
+     - 43.8
      - 66.0
      - 184.2
      -
@@ -352,7 +352,7 @@ is given for reading.
      - 0.027
      - at most 2
      - us
-   * - 
+   * -
      -
      - schematic
      - 0
@@ -558,8 +558,8 @@ gain at 1 MHz. The figures below come from the extracted run above.
      - 55.5
      - 55.5
    * - ff_hot
-     - 114.87
-     - 117.06
+     - 114.86
+     - 117.05
      - 1.87
      - -50.2
      - -50
@@ -580,16 +580,16 @@ gain at 1 MHz. The figures below come from the extracted run above.
      - 185.5
      - 184.8
    * - fs_hot
-     - 89.92
-     - 91.88
+     - 89.87
+     - 91.84
      - 2.14
      - -152.7
      - -152.3
      - -0.11
      - 0.11
      - 1.1
-     - 63.2
-     - 63.1
+     - 62.8
+     - 62.7
 
 Only the bandwidth error is a limit of the specification, at most 10% at
 every corner, and the project holds the model's own bandwidth to at least
@@ -604,7 +604,7 @@ Calibration of 10,000 offsets
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``make calibration`` runs the model bench at the six corners of commit
-014f616 and passes 10,000 untrimmed offsets a corner through the
+302e774 and passes 10,000 untrimmed offsets a corner through the
 controller's search on the model, with the comparator's offset and a seeded
 draw of its noise at every decision. The offsets spread evenly over the
 DAC's full scale and a fifth beyond it. That full scale is 0.84 to 1.81 V
@@ -735,8 +735,9 @@ same record.
      - -91.2
      - -68.6
 
-At sf_cold the input diamond's own transfer, with 0.41 mA of trim current
-in its X pair, sets the THD, and more loop gain would not reduce it. The
+At sf_cold the input diamond's own transfer, with 0.39 mA of trim current
+in its X pair (the DAC's 0.35 mA at Z over a mirror gain of 0.88, from the
+same model run), sets the THD, and more loop gain would not reduce it. The
 model puts THD at sf_cold under -60 dBc below about 0.75 Vpp.
 
 .. image:: datasheet/model_distortion.png

@@ -370,6 +370,16 @@ Two attempts were measured with ``cal`` at ss_cold over eight samples.
    and the row is met. At tt they read 0.10 to 0.52 mV, with a mean of
    +0.07 mV.
 
-The design keeps step 2. The MIM stands in the schematic as one instance.
-A layout would draw it as an array of 30 um units, the largest that the
-kit's generator draws.
+The design keeps step 2 on vcasn. The MIM stands in the schematic as one
+instance. A layout would draw it as an array of 30 um units, the largest
+that the kit's generator draws.
+
+The line voltages of the whole-circuit run at ss_cold sample 1 showed what
+the larger MIMs cost. At start-up each line is charged by its eight-unit
+source alone, about 10 uA. vcasn came within 1.3 mV of its level only at
+5.0 us, 1 us after reset release, while the sign and the MSB were decided.
+vcasp rose at 0.48 V/us through the whole search and reached its level
+only at the end of the run, 8.4 us. The p-side's dip had never been
+measured as a cause, and with vcasp back on 40 um the same run settled it
+by 4.5 us and gave the same code and offset, since its sign uses the NMOS
+array. vcasp is back on 40 um, and only vcasn keeps 80 um.

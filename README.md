@@ -27,9 +27,9 @@ over -40 to 85 C. The controller runs on the 1.8 V logic rail.
 ## Results
 
 The extracted figures come from one `signoff run signoff/rimcalamp.toml` of
-commit 014f616, with the CFOA core drawn in Magic and extracted (each run's
+commit 302e774, with the CFOA core drawn in Magic and extracted (each run's
 netlist holds the extracted core, and signoff's notes name the blocks that
-stay schematics). That run took 15.2 min on 8 cores and 108 min of CPU.
+stay schematics). That run took 14.6 min on 8 cores and 102 min of CPU.
 Mismatch rows took 8 fixed-seed samples at the specification's corners and
 4 at sf_cold and fs_hot, and the extracted column gives the worst sample.
 The schematic figures come from `signoff sim signoff/rimcalamp.toml ac bias
@@ -43,8 +43,8 @@ minimum, typical and maximum, with the main curves and the model's records.
 
 | Row | Limit | Netlist | tt | ss_cold | ss_hot | ff_hot | sf_cold | fs_hot | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| bw_closed_loop (MHz) | at least 50 | extracted | 96.4 | 74.8 | 78.3 | 117.1 | 71.2 | 91.9 | met |
-| | | schematic | 122.5 | 91.7 | 97.8 | 150.6 | 85.3 | 116.1 | |
+| bw_closed_loop (MHz) | at least 50 | extracted | 96.4 | 74.8 | 78.3 | 117.1 | 71.2 | 91.8 | met |
+| | | schematic | 122.5 | 91.7 | 97.8 | 150.6 | 85.3 | 116.0 | |
 | loop_phase_margin (deg) | at least 50 | extracted | 65.2 | 67.4 | 65.5 | 64.2 | 69.4 | 65.2 | met |
 | | | schematic | 65.1 | 67.6 | 65.6 | 64.1 | 69.6 | 65.3 | |
 | thd_4v5 (dBc) | at most -60 | extracted | -81.3 | -75.2 | -74.7 | -71.8 | -57.6 | -68.6 | missed at sf_cold |
@@ -56,9 +56,9 @@ minimum, typical and maximum, with the main curves and the model's records.
 | | | schematic | 0.29 | 0.08 | 0.50 | 0.36 | 0.28 | 0.54 | |
 | offset_calibrated_1mv (stretch) | at most 1 | extracted | 0.52 | 0.44 | 0.69 | 0.92 | | | met |
 | cal_cycles | at most 64 | extracted | 54 | 54 | 54 | 54 | 54 | 54 | met |
-| cal_idle_drift (uV) | at most 400 | extracted | 3.8 | 26.8 | 0.9 | 2.0 | 68.6 | 7.9 | met |
-| | | schematic | 2.3 | 16.3 | 0.2 | 0.5 | 72.7 | 9.1 | |
-| cal_step_drift (uV) | at most 400 | extracted | 0.2 | 7.6 | 0.1 | 0.02 | 12.4 | 0.6 | met |
+| cal_idle_drift (uV) | at most 400 | extracted | 3.8 | 26.7 | 0.9 | 0.6 | 68.7 | 9.3 | met |
+| | | schematic | 2.3 | 16.3 | 0.2 | 0.5 | 72.7 | 10.6 | |
+| cal_step_drift (uV) | at most 400 | extracted | 0.2 | 7.8 | 0.1 | 0.1 | 12.4 | 0.4 | met |
 | trim_range (mV) | at least 0 | extracted | 322.4 | 230.9 | 277.4 | 407.9 | 217.6 | 277.4 | met |
 | | | schematic | 322.6 | 231.2 | 277.6 | 409.0 | 217.9 | 278.6 | |
 | offset_untrimmed (mV) | reported | extracted | 67 to 83 | 172 to 190 | 11 to 27 | -57 to -43 | | | reported |
@@ -68,9 +68,9 @@ minimum, typical and maximum, with the main curves and the model's records.
 | supply_current (mA) | at most 3, tt | extracted | 2.881 | | | | | | met |
 | | | schematic | 2.879 | 1.857 | 2.859 | 4.774 | 2.286 | 3.444 | |
 | dac_loop_margin_nmos (deg) | at least 50 | schematic | 66.5 | 66.5 | 68.0 | 65.4 | 67.2 | 66.1 | met |
-| dac_loop_margin_pmos (deg) | at least 50 | schematic | 61.9 | 64.5 | 63.8 | 59.0 | 62.0 | 61.7 | met |
+| dac_loop_margin_pmos (deg) | at least 50 | schematic | 61.5 | 64.0 | 63.5 | 58.8 | 61.5 | 61.4 | met |
 | noise_1mhz (stretch, nV/rtHz) | at most 10 | extracted | 66.3 | | | | | | missed |
-| | | schematic | 66.0 | 117.3 | 55.8 | 43.9 | 184.2 | 63.8 | |
+| | | schematic | 66.0 | 117.3 | 55.8 | 43.8 | 184.2 | 63.4 | |
 | model_bandwidth_error (%) | at most 10 | model, extracted | 1.02 | 0.01 | 1.58 | 1.87 | 1.62 | 2.14 | met |
 | | | model, schematic | 0.72 | 0.44 | 0.85 | 1.51 | 1.63 | 1.38 | |
 | model_bw (MHz) | at least 50 | model, extracted | 95.4 | 74.8 | 77.1 | 114.9 | 72.4 | 89.9 | met |
@@ -93,7 +93,7 @@ rows still missed, and what was tried, are in the document Design failures
 (`doc/`), and `signoff/pending` lists them. The runs of each block at the
 crossings of the specification's ranges, and the headroom of the output
 devices, are in the document Crossings, from runs of commit 1da2453, before
-the DAC's cascode lines got their larger MIMs.
+the reset synchroniser and the larger MIM on the DAC's vcasn line.
 
 The core's drawn layout, from `make layout-png`:
 
