@@ -252,7 +252,7 @@ is given for reading.
      - input-referred
      - extracted
      - -0.92
-     - 0.33
+     - -0.33
      - 0.64
      - within 2
      - mV
