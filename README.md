@@ -171,8 +171,8 @@ a magnitude bit kept on the wrong decision fails the logic bench. The
 drawn core's configuration plants a floating finger that LVS catches.
 
 `make test` is the test command, and `.ci/run` runs it from a clean tree.
-On a clean clone of commit b6156fa with an empty HOME, `.ci/run` took
-13 min 59 s on 8 cores and 95 min of CPU (user time), against a budget of
+On a clean clone of commit 182245f with an empty HOME, `.ci/run` took
+15 min 35 s on 8 cores and 107 min of CPU (user time), against a budget of
 120 min of wall time and 200 min of CPU. It ended in SIGNOFF OPEN for
 rimcalamp, whose one failed row, thd_4v5 at sf_cold, is on the pending
 list, and SIGNOFF PASS for rimcalamp_cfoa. CPU time varied by about a
