@@ -17,11 +17,11 @@ build/rtl/rimcalamp_cal.vvp: rtl/rimcalamp_cal.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
-# the typical whole-circuit run: power-up, calibration, idle window, step
-typical: rtl
-	signoff sim $(CONFIG) cal --corner tt
+# the typical whole-circuit run: power-up, calibration, idle window, step,
+# with the drawn core's extraction
+typical: rtl layout
+	signoff sim $(CONFIG) cal --corner tt --samples 0
 
-# the core's layout; Magic exits with 0 on a script error, so the GDS is checked
 # the controller through the stock OpenROAD flow, into build/flow
 .PHONY: flow flow-png
 flow:
@@ -30,6 +30,7 @@ flow:
 flow-png: flow
 	$(or $(PYTHON_EXE),python3) scripts/layout_png.py build/flow/results/sky130hd/rimcalamp_cal/base/6_final.gds doc/datasheet/controller_layout.png 600
 
+# the core's layout; Magic exits with 0 on a script error, so the GDS is checked
 .PHONY: layout layout-png
 layout:
 	rm -f build/layout/rimcalamp_cfoa.gds

@@ -54,6 +54,14 @@ meas tran out_step avg v(out) from=8.1u to=8.4u
 meas tran inp_step avg v(inp) from=8.1u to=8.4u
 let gain = (out_step - out_idle)/(inp_step - inp_idle)
 
+* settling of the step to 0.1% and 0.01%, from the input's step at 7.95 us
+meas tran out_final avg v(out) from=8.35u to=8.45u
+let settle_wave = abs(v(out) - out_final)/abs(out_final - out_idle)
+meas tran t_settle_0p1 when settle_wave=1e-3 cross=LAST from=7.95u to=8.45u
+meas tran t_settle_0p01 when settle_wave=1e-4 cross=LAST from=7.95u to=8.45u
+let settle_0p1_ns = 1e9*(t_settle_0p1 - 7.95e-6)
+let settle_0p01_ns = 1e9*(t_settle_0p01 - 7.95e-6)
+
 * final code
 meas tran logic_rail find v(vccd) at=7.5u
 let trim_code = 0
@@ -81,6 +89,8 @@ echo "offset_signed_mv = $&offset_signed_mv"
 echo "offset_raw_mv = $&offset_raw_mv"
 echo "gain = $&gain"
 echo "idd_ma = $&idd_ma"
+echo "settle_0p1_ns = $&settle_0p1_ns"
+echo "settle_0p01_ns = $&settle_0p01_ns"
 echo "idle_drift_uv = $&idle_drift_uv"
 echo "step_drift_uv = $&step_drift_uv"
 echo "trim_code = $&trim_code"

@@ -74,6 +74,25 @@ def bandwidth(frequency, response):
     return log_crossing(frequency, magnitude, magnitude[0] / math.sqrt(2))[0]
 
 
+def flat_band(frequency, response, tolerance_db=0.1):
+    """Highest frequency up to which the magnitude stays within tolerance_db of its first value,
+    interpolated in log frequency, and the largest rise above that value over the sweep."""
+    magnitude = np.abs(response)
+    if not magnitude[0] > 0 or not np.all(np.isfinite(magnitude)):
+        raise FigureError("the response has no finite reference value")
+    deviation = 20 * np.log10(np.maximum(magnitude, 1e-300) / magnitude[0])
+    outside = np.flatnonzero(np.abs(deviation) > tolerance_db)
+    if len(outside) == 0:
+        raise FigureError(f"the response stays within {tolerance_db:g} dB over the whole sweep")
+    k = outside[0]
+    if k == 0:
+        raise FigureError("the first frequency of the sweep is its own reference")
+    lower, upper = abs(deviation[k - 1]), abs(deviation[k])
+    share = (tolerance_db - lower) / (upper - lower)
+    edge = 10 ** (math.log10(frequency[k - 1]) + share * (math.log10(frequency[k]) - math.log10(frequency[k - 1])))
+    return edge, max(0.0, float(np.max(deviation)))
+
+
 def tian_loop_gain(forward, probe_side, probe_current):
     """Loop gain from a series voltage probe and a shunt current probe (Middlebrook's double injection)."""
     voltage_gain = -forward / probe_side
@@ -123,6 +142,9 @@ def ac_figures(folder):
     frequency, (out, vref) = read_complex(os.path.join(folder, "closed_loop.txt"), 2)
     figures["bw_mhz"] = bandwidth(frequency, out - vref) / 1e6
     figures["gain_ac"] = abs(out[0] - vref[0])
+    flat, peaking = flat_band(frequency, out - vref)
+    figures["flat_mhz"] = flat / 1e6
+    figures["peaking_db"] = peaking
 
     frequency, (forward, probe_side) = read_complex(os.path.join(folder, "tian_voltage.txt"), 2)
     current_frequency, (probe_current,) = read_complex(os.path.join(folder, "tian_current.txt"), 1)

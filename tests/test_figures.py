@@ -186,6 +186,9 @@ def test_ac_figures_from_files(tmp_path):
     result = figures.ac_figures(str(tmp_path))
     assert result["bw_mhz"] == pytest.approx(80, rel=5e-3)
     assert result["gain_ac"] == pytest.approx(4, rel=1e-6)
+    # one pole at 80 MHz falls 0.1 dB at 80 MHz * sqrt(10^0.01 - 1)
+    assert result["flat_mhz"] == pytest.approx(80 * math.sqrt(10 ** 0.01 - 1), rel=5e-3)
+    assert result["peaking_db"] == 0
     assert result["rx_ohm"] == pytest.approx(100)
     assert result["cz_pf"] == pytest.approx(0.9, rel=1e-6)
     assert result["rz_mohm"] == pytest.approx(1.0, rel=1e-6)
@@ -273,3 +276,30 @@ def test_noise_post_names_the_undefined_devices(tmp_path, capsys):
     assert "xcomparator_xgc_na xdac_xgnd3_nb xdac_xinner_xdnd0_n" in printed
     assert "undefined_devices = 3\n" in printed
     assert "en_nv = 8\n" in printed
+
+
+def test_flat_band_ends_at_a_peak_or_a_droop():
+    frequency = sweep()
+    # two poles at Q = 1: the peak rises through 0.1 dB below the natural frequency
+    natural = 50e6
+    x = frequency / natural
+    peaked = 1 / (1 - x ** 2 + 1j * x)
+    edge, peaking = figures.flat_band(frequency, peaked)
+    expected = natural * math.sqrt((1 - math.sqrt(1 - 4 * (1 - 10 ** -0.01) / 1)) / 2)
+    # |H|^-2 = (1 - x^2)^2 + x^2 = 1 - x^2 + x^4 reaches 10^-0.01 at x^2 = (1 - sqrt(1 - 4 (1 - 10^-0.01)))/2
+    assert edge == pytest.approx(expected, rel=5e-3)
+    assert peaking == pytest.approx(20 * math.log10(2 / math.sqrt(3)), abs=0.01)
+    droop = 1 / (1 + 1j * frequency / 10e6)
+    edge, peaking = figures.flat_band(frequency, droop)
+    assert edge == pytest.approx(10e6 * math.sqrt(10 ** 0.01 - 1), rel=5e-3)
+    assert peaking == 0
+    # a larger tolerance reaches further
+    assert figures.flat_band(frequency, droop, 1.0)[0] > 3 * edge
+
+
+def test_flat_band_needs_an_edge_inside_the_sweep():
+    frequency = sweep()
+    with pytest.raises(figures.FigureError):
+        figures.flat_band(frequency, np.full(len(frequency), 4.0 + 0j))
+    with pytest.raises(figures.FigureError):
+        figures.flat_band(frequency, np.where(frequency > frequency[0], 1.0, 0.0))
