@@ -300,38 +300,15 @@ def write_levels(folder, values, passives, gain, feedback_resistance, vdd):
         + ".control\n" + "".join(f"set {name} = {value:.10g}\n" for name, value in control.items()) + ".endc\n")
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    try:
-        temperature = float(os.environ["SIGNOFF_TEMP"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError):
-        raise BenchError("SIGNOFF_TEMP and SIGNOFF_VDD must be numbers")
-    if not (folder and header and netlist):
-        raise BenchError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
-    folder = pathlib.Path(folder)
-    (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
-    variables = {"SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": netlist, "ROOT": ROOT,
-                 "MODEL_FEEDBACK": folder / "model_feedback.spice",
-                 "MODEL_LEVELS": folder / "model_levels.spice",
-                 "KIT_CELLS": kit_cells(folder, ["sky130_fd_sc_hd__buf_2"])}
-
-    passives = passives_run(folder, variables)
-    (folder / "model_feedback.spice").write_text(f".param feedback_load={passives['rf']:.10g}\n")
-    amplifier = amplifier_run(folder, variables)
+def model_figures(passives, amplifier, dac, full, core, core_powers, comparator, temperature):
+    """The model's figures beside the transistors', from the block runs' results."""
     loop = loop_from_runs(amplifier, passives["rf"], passives["rg"])
     bandwidth = loop.bandwidth()
     transistor_bandwidth = amplifier["bandwidth"]
     gain, feedback_resistance = loop.low_frequency()
     values = amplifier["values"]
     sign, code = int(values["trim_sign"]), int(values["trim_code"])
-    write_levels(folder, values, passives, gain, feedback_resistance, vdd)
-
-    dac, full = trimdac_run(folder, variables)
-    core, core_powers = core_run(folder, variables)
-    comparator_offset, comparator_noise, comparator_gain = comparator_run(folder, variables)
+    comparator_offset, comparator_noise, comparator_gain = comparator
 
     # offsets, out against vref
     out_untrimmed = model.untrimmed_offset(gain, feedback_resistance, core["diamond_offset"], core["z_current"])
@@ -395,10 +372,6 @@ def main():
         printed[f"noise_share_transistor_pct_{block}"] = 100 * amplifier["noise_shares"].get(block, 0.0)
 
     parameters = {
-        "corner": os.environ.get("SIGNOFF_CORNER"),
-        "seed": os.environ.get("SIGNOFF_SEED"),
-        "vdd": vdd,
-        "temperature": temperature,
         "loop": {"rf": passives["rf"], "rg": passives["rg"], "frequency": loop.frequency.tolist(),
                  **{name: [complex_pair(v) for v in getattr(loop, name)]
                     for name in ("alpha", "rx", "mirror", "beta", "zt", "source")}},
@@ -413,6 +386,40 @@ def main():
                        "noise": amplifier["noise"]},
         "figures": printed,
     }
+    return printed, parameters
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    try:
+        temperature = float(os.environ["SIGNOFF_TEMP"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        raise BenchError("SIGNOFF_TEMP and SIGNOFF_VDD must be numbers")
+    if not (folder and header and netlist):
+        raise BenchError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    folder = pathlib.Path(folder)
+    (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+    variables = {"SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": netlist, "ROOT": ROOT,
+                 "MODEL_FEEDBACK": folder / "model_feedback.spice",
+                 "MODEL_LEVELS": folder / "model_levels.spice",
+                 "KIT_CELLS": kit_cells(folder, ["sky130_fd_sc_hd__buf_2"])}
+
+    passives = passives_run(folder, variables)
+    (folder / "model_feedback.spice").write_text(f".param feedback_load={passives['rf']:.10g}\n")
+    amplifier = amplifier_run(folder, variables)
+    gain, feedback_resistance = loop_from_runs(amplifier, passives["rf"], passives["rg"]).low_frequency()
+    write_levels(folder, amplifier["values"], passives, gain, feedback_resistance, vdd)
+
+    dac, full = trimdac_run(folder, variables)
+    core, core_powers = core_run(folder, variables)
+    comparator = comparator_run(folder, variables)
+
+    printed, parameters = model_figures(passives, amplifier, dac, full, core, core_powers, comparator, temperature)
+    parameters = {"corner": os.environ.get("SIGNOFF_CORNER"), "seed": os.environ.get("SIGNOFF_SEED"),
+                  "vdd": vdd, "temperature": temperature, **parameters}
     (folder / PARAMETERS).write_text(json.dumps(parameters) + "\n")
     for name, value in printed.items():
         print(f"{name} = {value:.6g}")

@@ -268,3 +268,147 @@ def test_record_without_a_model_run_fails(tmp_path):
     (folder / "model_parameters.json").write_text('{"dac": {"zero": [0, 0]}}')
     with pytest.raises(calibration_record.RecordError):
         calibration_record.load(tmp_path, "tt")
+
+
+# The model bench's figures from block runs with known answers: a loop of one
+# pole, a DAC of exact binary bits and a core of known offset and noise.
+
+RF, RG, RX, ALPHA, MIRROR, BETA, RZ, CZ = 2700.0, 900.0, 100.0, 0.99, 0.9, 0.98, 1e6, 3e-12
+MIRROR_POLE, OUTPUT_POLE = 2e9, 1e9
+TEMPERATURE = 27.0
+LSB = 1e-6
+
+
+def known_runs(diamond_offset=0.010, z_current=0.0, transistor_share=1.1, trim_sign=1):
+    frequency = np.logspace(5, 9.3, 345)
+    s = 2j * math.pi * frequency
+    zt = RZ / (1 + s * RZ * CZ)
+    parallel = RF * RG / (RF + RG)
+    x_current = np.full(len(frequency), ALPHA / RX, dtype=complex)
+    ones = np.ones(len(frequency), dtype=complex)
+    mirror = MIRROR / (1 + 1j * frequency / MIRROR_POLE)
+    beta = BETA / (1 + 1j * frequency / OUTPUT_POLE)
+    model_bandwidth = known_bandwidth()
+    amplifier = {
+        "values": {"trim_sign": trim_sign, "trim_code": 37, "out_zero_code_mv": 80.0, "out_dc_mv": -2.0},
+        "frequency": frequency,
+        "closed_loop": 3.9 * ones,
+        "bandwidth": transistor_share * model_bandwidth,
+        "responses": {"x_held": [ones, x_current, mirror * x_current],
+                      "x_free": [ones, ALPHA * parallel / (RX + parallel) * ones],
+                      "z_node": [zt, beta * zt]},
+        "cz_x_held": 0.7e-12,
+        "noise": 50e-9,
+        "noise_shares": {"bias": 0.5, "core": 0.5},
+    }
+    passives = {"rf": RF, "rg": RG, "switch": 200.0}
+    bits = (tuple(LSB * 2 ** k for k in range(model.BITS)), tuple(-LSB * 2 ** k for k in range(model.BITS)))
+    dac = model.TrimDac((0.0, 0.0), bits, (LSB / 2, -LSB / 2))
+    full = (dac.current(model.FULL_CODE, 0), dac.current(model.FULL_CODE, 1))
+    core = {"diamond_offset": diamond_offset, "z_current": z_current, "trimmed_x": 0.0, "trimmed_z_current": 2e-6}
+    core_powers = {"core": (30e-9) ** 2, "bias": (40e-9) ** 2}
+    comparator = (0.0, 1e-4, 20.0)
+    return passives, amplifier, dac, full, core, core_powers, comparator, TEMPERATURE
+
+
+def known_closed_loop(f):
+    s = 2j * math.pi * f
+    loop = (BETA / (1 + s / (2 * math.pi * OUTPUT_POLE)) * MIRROR / (1 + s / (2 * math.pi * MIRROR_POLE))
+            * RZ / (1 + s * RZ * CZ) / (RF + 4 * RX))
+    return ALPHA * 4 * loop / (1 + loop)
+
+
+def known_bandwidth():
+    # near (1 + T0) / (2 pi Rz Cz), moved out a little by the two far poles; bisection in f
+    target = abs(known_closed_loop(1.0)) / math.sqrt(2)
+    low, high = 1e6, 1e9
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if abs(known_closed_loop(middle)) > target else (low, middle)
+    return low
+
+
+def test_model_figures_bandwidth_and_its_error():
+    printed, _ = model_bench.model_figures(*known_runs(transistor_share=1.1))
+    assert printed["bw_mhz"] == pytest.approx(known_bandwidth() / 1e6, rel=2e-3)
+    loop_dc = BETA * MIRROR * RZ / (RF + 4 * RX)
+    assert printed["bw_mhz"] == pytest.approx((1 + loop_dc) / (2 * math.pi * RZ * CZ) / 1e6, rel=0.05)
+    assert printed["bw_transistor_mhz"] == pytest.approx(1.1 * known_bandwidth() / 1e6, rel=1e-9)
+    # |model - transistor| / transistor
+    assert printed["bw_error_pct"] == pytest.approx(100 * 0.1 / 1.1, rel=0.03)
+    below, _ = model_bench.model_figures(*known_runs(transistor_share=0.8))
+    assert below["bw_error_pct"] == pytest.approx(100 * 0.2 / 0.8, rel=0.01)
+
+
+def test_model_figures_loop_parameters():
+    printed, _ = model_bench.model_figures(*known_runs())
+    assert printed["rx_ohm"] == pytest.approx(RX, rel=1e-9)
+    assert printed["alpha"] == pytest.approx(ALPHA, rel=1e-9)
+    assert printed["mirror_gain"] == pytest.approx(MIRROR, rel=1e-6)
+    assert printed["beta"] == pytest.approx(BETA, rel=1e-6)
+    assert printed["rz_mohm"] == pytest.approx(RZ / 1e6, rel=1e-6)
+    assert printed["output_pole_mhz"] == pytest.approx(OUTPUT_POLE / 1e6, rel=0.02)
+    assert printed["mirror_pole_mhz"] == pytest.approx(MIRROR_POLE / 1e6, rel=0.02)
+    assert printed["cz_at_bw_pf"] == pytest.approx(CZ * 1e12, rel=1e-3)
+    # the first frequency, 100 kHz, already sits above Zt's pole
+    assert printed["gain_model"] == pytest.approx(abs(known_closed_loop(1e5)), rel=1e-6)
+    assert printed["gain_transistor"] == pytest.approx(3.9)
+
+
+def test_model_figures_untrimmed_offset_is_input_referred():
+    # out = G Vd + (Rf + G rx)/k Iz, then divided by the gain of 4
+    printed, _ = model_bench.model_figures(*known_runs(diamond_offset=0.010, z_current=0.0))
+    assert printed["offset_untrimmed_mv"] == pytest.approx(10.0, rel=1e-6)
+    printed, _ = model_bench.model_figures(*known_runs(diamond_offset=0.0, z_current=1e-6))
+    assert printed["offset_untrimmed_mv"] == pytest.approx(1e3 * (RF + 4 * RX) / MIRROR * 1e-6 / 4, rel=1e-6)
+    printed, _ = model_bench.model_figures(*known_runs(diamond_offset=-0.010, z_current=0.0))
+    assert printed["offset_untrimmed_mv"] == pytest.approx(-10.0, rel=1e-6)
+    assert printed["offset_untrimmed_transistor_mv"] == pytest.approx(20.0)
+    assert printed["offset_trimmed_transistor_mv"] == pytest.approx(-0.5)
+
+
+def test_model_figures_trim_code_sign_and_lsb():
+    # a positive out is trimmed by the sinking sign; 10 mV at the input is 40 mV at out
+    printed, _ = model_bench.model_figures(*known_runs(diamond_offset=0.010))
+    feedback = (RF + 4 * RX) / MIRROR
+    lsb_out = feedback * LSB
+    assert printed["lsb_mv"] == pytest.approx(1e3 * lsb_out / 4, rel=1e-6)
+    assert printed["trim_code_model"] == math.floor(0.040 / lsb_out)
+    assert abs(printed["offset_trimmed_mv"]) <= printed["lsb_mv"]
+    negative, _ = model_bench.model_figures(*known_runs(diamond_offset=-0.010))
+    assert negative["trim_code_model"] == -math.floor(0.040 / lsb_out)
+    transistor, _ = model_bench.model_figures(*known_runs(trim_sign=0))
+    assert transistor["trim_code_transistor"] == -37
+    assert printed["trim_code_transistor"] == 37
+
+
+def test_model_figures_noise_at_1mhz():
+    printed, _ = model_bench.model_figures(*known_runs())
+    kt4 = 4 * model.BOLTZMANN * (TEMPERATURE + 273.15)
+    out_noise = math.sqrt((30e-9) ** 2 + (40e-9) ** 2 + kt4 * RF * 4 + kt4 * 200 * 16)
+    loop_dc = BETA * MIRROR * RZ / (RF + 4 * RX)
+    gain_at_1mhz = abs(known_closed_loop(1e6))
+    assert printed["noise_nv"] == pytest.approx(1e9 * out_noise / gain_at_1mhz, rel=2e-3)
+    assert printed["noise_transistor_nv"] == pytest.approx(50.0)
+    assert printed["noise_share_pct_bias"] + printed["noise_share_pct_core"] < 100
+    assert printed["noise_share_pct_bias"] > printed["noise_share_pct_core"]
+    assert printed["noise_share_transistor_pct_bias"] == pytest.approx(50.0)
+
+
+def test_model_figures_refuse_an_undefined_block_run():
+    runs = list(known_runs())
+    runs[5] = {"core": float("nan")}
+    with pytest.raises(model.ModelError):
+        model_bench.model_figures(*runs)
+
+
+def test_model_figures_comparator_offset_in_the_search():
+    # out = 40 mV - c * 3.44 mV stays above a 3 mV comparator offset up to c = 10
+    runs = list(known_runs(diamond_offset=0.010))
+    runs[6] = (3e-3, 1e-4, 20.0)
+    printed, _ = model_bench.model_figures(*runs)
+    assert printed["trim_code_model"] == 10
+    assert printed["comparator_offset_mv"] == pytest.approx(3.0)
+    assert printed["comparator_noise_uv"] == pytest.approx(100.0)
+    runs[6] = (-3e-3, 1e-4, 20.0)
+    assert model_bench.model_figures(*runs)[0]["trim_code_model"] == 12
