@@ -390,8 +390,9 @@ def test_model_figures_noise_at_1mhz():
     gain_at_1mhz = abs(known_closed_loop(1e6))
     assert printed["noise_nv"] == pytest.approx(1e9 * out_noise / gain_at_1mhz, rel=2e-3)
     assert printed["noise_transistor_nv"] == pytest.approx(50.0)
-    assert printed["noise_share_pct_bias"] + printed["noise_share_pct_core"] < 100
-    assert printed["noise_share_pct_bias"] > printed["noise_share_pct_core"]
+    powers = {"core": (30e-9) ** 2, "bias": (40e-9) ** 2, "feedback": kt4 * RF * 4, "switch": kt4 * 200 * 16}
+    for block, power in powers.items():
+        assert printed[f"noise_share_pct_{block}"] == pytest.approx(100 * power / sum(powers.values()), rel=1e-6)
     assert printed["noise_share_transistor_pct_bias"] == pytest.approx(50.0)
 
 
