@@ -138,7 +138,7 @@ def device_noise(values):
     return clean
 
 
-LEVELS = ("out", "vref", "inm", "xtop.z", "xtop.icfoa", "xtop.idac", "xtop.icomp")
+LEVELS = ("out", "vref", "inm", "xtop.xinner.z", "xtop.xinner.icfoa", "xtop.xinner.idac", "xtop.xinner.icomp")
 BLOCKS = ("xbias", "xcore", "xdac", "xfeedback", "xswitch", "xcomparator")
 
 
@@ -184,14 +184,7 @@ def amplifier_run(folder, variables):
     text = run_deck("amplifier", folder, variables, minutes=15)
     levels = [f"level {name}" for name in LEVELS]
     values = named_values(text, ["trim_sign", "trim_code", "out_zero_code_mv", "out_dc_mv", *levels], "amplifier")
-
     frequency, (out, vref) = read_complex(folder / "closed_loop.txt", 2)
-    responses = {}
-    for name, count in (("x_held", 3), ("x_free", 2), ("z_node", 2)):
-        sweep, responses[name] = read_complex(folder / f"{name}.txt", count)
-        if len(sweep) != len(frequency) or not np.allclose(sweep, frequency, rtol=1e-9, atol=0):
-            raise BenchError(f"{name}.txt has its own sweep")
-    (z_x_held,) = read_point(folder / "z_x_held.txt", 1)
     noise_values = figures.read_named(str(folder / "noise_parts.txt"))
     try:
         shares, _, _ = figures.noise_shares(noise_values)
@@ -205,10 +198,29 @@ def amplifier_run(folder, variables):
         "frequency": frequency,
         "closed_loop": out - vref,
         "bandwidth": figures.bandwidth(frequency, out - vref),
-        "responses": responses,
-        "cz_x_held": (1 / z_x_held).imag / (2 * math.pi * 1e7),
         "noise": noise_values["inoise_spectrum"],
         "noise_shares": blocks,
+    }
+
+
+def loop_run(folder, variables):
+    """The core's responses with its neighbours lumped: Y's source, Rf and Rg, the DAC at Z."""
+    text = run_deck("loop", folder, variables)
+    values = named_values(text, ["out_level"], "loop")
+    responses = {}
+    frequency = None
+    for name, count in (("x_held", 3), ("x_free", 2), ("z_node", 2)):
+        sweep, responses[name] = read_complex(folder / f"{name}.txt", count)
+        if frequency is None:
+            frequency = sweep
+        elif len(sweep) != len(frequency) or not np.allclose(sweep, frequency, rtol=1e-9, atol=0):
+            raise BenchError(f"{name}.txt has its own sweep")
+    (z_x_held,) = read_point(folder / "z_x_held.txt", 1)
+    return {
+        "frequency": frequency,
+        "responses": responses,
+        "cz_x_held": (1 / z_x_held).imag / (2 * math.pi * 1e7),
+        "out_level": values["out_level"],
     }
 
 
@@ -221,13 +233,19 @@ def trimdac_run(folder, variables):
     text = run_deck("trimdac", folder, variables)
     names = [f"dac {sign} {part}" for sign in (0, 1)
              for part in ["zero", "zero_in_use", "full", *(f"bit{k}" for k in range(model.BITS))]]
-    values = named_values(text, names, "trimdac")
+    trimmed = ["dac trimmed", "dac conductance", "dac capacitance"]
+    values = named_values(text, names + trimmed, "trimdac")
+    if not (values["dac conductance"] > 0 and values["dac capacitance"] > 0):
+        raise BenchError(f"trimdac: Z's admittance into the DAC is {values['dac conductance']:.4g} S "
+                         f"and {values['dac capacitance']:.4g} F, not a positive conductance and capacitance")
     zero = tuple(values[f"dac {sign} zero"] for sign in (0, 1))
     bits = tuple(tuple(values[f"dac {sign} bit{k}"] - zero[sign] for k in range(model.BITS)) for sign in (0, 1))
     half = tuple(values[f"dac {sign} zero_in_use"] - zero[sign] for sign in (0, 1))
     dac = model.TrimDac(zero, bits, half)
     full = tuple(values[f"dac {sign} full"] for sign in (0, 1))
-    return dac, full
+    at_z = {"current": values["dac trimmed"], "conductance": values["dac conductance"],
+            "capacitance": values["dac capacitance"]}
+    return dac, full, at_z
 
 
 def core_run(folder, variables):
@@ -258,7 +276,7 @@ def comparator_run(folder, variables):
 # the loop from the core's runs
 
 
-def loop_from_runs(amplifier, rf, rg):
+def loop_from_runs(blocks, rf, rg):
     """Each block's response over frequency.
 
     Held X (Z held): the diamond's short-circuit current alpha vy / rx, and
@@ -267,16 +285,16 @@ def loop_from_runs(amplifier, rf, rg):
     out: Zt = vz / Iz and beta = vout / vz. The free-X run also gives Y
     against the source, whose 1 kOhm and switch meet Y's input admittance.
     """
-    y_held, x_current, z_current = amplifier["responses"]["x_held"]
-    y_free, x_free = amplifier["responses"]["x_free"]
-    z, z_out = amplifier["responses"]["z_node"]
+    y_held, x_current, z_current = blocks["responses"]["x_held"]
+    y_free, x_free = blocks["responses"]["x_free"]
+    z, z_out = blocks["responses"]["z_node"]
     short_circuit = x_current / y_held
     parallel = rf * rg / (rf + rg)
     loaded = (x_free / y_free) / short_circuit
     if not 0 < loaded[0].real < parallel:
         raise BenchError(f"X's resistance {loaded[0].real:.4g} Ohm is not below Rf || Rg {parallel:.4g} Ohm")
     rx = 1 / (1 / loaded - 1 / parallel)
-    return model.Loop(amplifier["frequency"], rf, rg, alpha=short_circuit * rx, rx=rx,
+    return model.Loop(blocks["frequency"], rf, rg, alpha=short_circuit * rx, rx=rx,
                       mirror=z_current / x_current, beta=z_out / z, zt=z, source=y_free)
 
 
@@ -284,7 +302,7 @@ def complex_pair(value):
     return [float(value.real), float(value.imag)]
 
 
-def write_levels(folder, values, passives, gain, feedback_resistance, vdd):
+def write_levels(folder, values, passives, vdd):
     """The trimmed top's levels and code for the block runs, as .param and control variables."""
     level = {name: values[f"level {name}"] for name in LEVELS}
     # the X current that balances the trim, from the network's two resistors
@@ -292,17 +310,32 @@ def write_levels(folder, values, passives, gain, feedback_resistance, vdd):
                  + (level["inm"] - level["out"]) / passives["rf"])
     sign, code = int(values["trim_sign"]), int(values["trim_code"])
     bits = {f"b{k}": code >> k & 1 for k in range(model.BITS)}
-    params = {"z_level": level["xtop.z"], "icfoa_level": level["xtop.icfoa"], "idac_level": level["xtop.idac"],
-              "icomp_level": level["xtop.icomp"], "gain_weight": gain, "z_weight": feedback_resistance}
+    params = {"z_level": level["xtop.xinner.z"], "icfoa_level": level["xtop.xinner.icfoa"],
+              "idac_level": level["xtop.xinner.idac"], "icomp_level": level["xtop.xinner.icomp"]}
     control = {"x_current": x_current, "vdd_level": vdd, "trim_sign": sign, **bits}
     (folder / "model_levels.spice").write_text(
         ".param " + " ".join(f"{name}={value:.10g}" for name, value in params.items()) + "\n"
         + ".control\n" + "".join(f"set {name} = {value:.10g}\n" for name, value in control.items()) + ".endc\n")
 
 
-def model_figures(passives, amplifier, dac, full, core, core_powers, comparator, temperature):
+def write_lumped(folder, passives, at_z):
+    """The neighbours of the core in the loop deck, from their own block runs."""
+    params = {"rf_resistance": passives["rf"], "rg_resistance": passives["rg"],
+              "switch_resistance": passives["switch"], "dac_current": at_z["current"],
+              "dac_resistance": 1 / at_z["conductance"], "dac_capacitance": at_z["capacitance"]}
+    (folder / "model_lumped.spice").write_text(
+        ".param " + " ".join(f"{name}={value:.10g}" for name, value in params.items()) + "\n")
+
+
+def write_weights(folder, gain, feedback_resistance):
+    """How the core deck refers X's and Z's noise to out."""
+    (folder / "model_weights.spice").write_text(
+        f".param gain_weight={gain:.10g} z_weight={feedback_resistance:.10g}\n")
+
+
+def model_figures(passives, amplifier, blocks, dac, full, core, core_powers, comparator, temperature):
     """The model's figures beside the transistors', from the block runs' results."""
-    loop = loop_from_runs(amplifier, passives["rf"], passives["rg"])
+    loop = loop_from_runs(blocks, passives["rf"], passives["rg"])
     bandwidth = loop.bandwidth()
     transistor_bandwidth = amplifier["bandwidth"]
     gain, feedback_resistance = loop.low_frequency()
@@ -345,7 +378,7 @@ def model_figures(passives, amplifier, dac, full, core, core_powers, comparator,
         "beta": loop.beta[0].real,
         "rz_mohm": 1 / admittance[0].real / MEGA,
         "cz_at_bw_pf": 1e12 * loop.at(model.capacitance(loop.frequency, admittance), bandwidth),
-        "cz_x_held_10mhz_pf": 1e12 * amplifier["cz_x_held"],
+        "cz_x_held_10mhz_pf": 1e12 * blocks["cz_x_held"],
         "output_pole_mhz": model.pole_from_phase(bandwidth, beta_there, loop.beta[0]) / MEGA,
         "mirror_pole_mhz": model.pole_from_phase(bandwidth, mirror_there, loop.mirror[0]) / MEGA,
         "offset_untrimmed_mv": 1e3 * out_untrimmed / model.NOMINAL_GAIN,
@@ -403,21 +436,26 @@ def main():
     folder = pathlib.Path(folder)
     (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
     variables = {"SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": netlist, "ROOT": ROOT,
-                 "MODEL_FEEDBACK": folder / "model_feedback.spice",
                  "MODEL_LEVELS": folder / "model_levels.spice",
+                 "MODEL_LUMPED": folder / "model_lumped.spice",
+                 "MODEL_WEIGHTS": folder / "model_weights.spice",
                  "KIT_CELLS": kit_cells(folder, ["sky130_fd_sc_hd__buf_2"])}
 
+    # The whole top gives the levels, the code and the transistors' figures;
+    # the model's loop comes from the core with its neighbours lumped.
     passives = passives_run(folder, variables)
-    (folder / "model_feedback.spice").write_text(f".param feedback_load={passives['rf']:.10g}\n")
     amplifier = amplifier_run(folder, variables)
-    gain, feedback_resistance = loop_from_runs(amplifier, passives["rf"], passives["rg"]).low_frequency()
-    write_levels(folder, amplifier["values"], passives, gain, feedback_resistance, vdd)
-
-    dac, full = trimdac_run(folder, variables)
+    write_levels(folder, amplifier["values"], passives, vdd)
+    dac, full, at_z = trimdac_run(folder, variables)
+    write_lumped(folder, passives, at_z)
+    blocks = loop_run(folder, variables)
+    gain, feedback_resistance = loop_from_runs(blocks, passives["rf"], passives["rg"]).low_frequency()
+    write_weights(folder, gain, feedback_resistance)
     core, core_powers = core_run(folder, variables)
     comparator = comparator_run(folder, variables)
 
-    printed, parameters = model_figures(passives, amplifier, dac, full, core, core_powers, comparator, temperature)
+    printed, parameters = model_figures(passives, amplifier, blocks, dac, full, core, core_powers, comparator,
+                                        temperature)
     parameters = {"corner": os.environ.get("SIGNOFF_CORNER"), "seed": os.environ.get("SIGNOFF_SEED"),
                   "vdd": vdd, "temperature": temperature, **parameters}
     (folder / PARAMETERS).write_text(json.dumps(parameters) + "\n")

@@ -294,12 +294,16 @@ def known_runs(diamond_offset=0.010, z_current=0.0, transistor_share=1.1, trim_s
         "frequency": frequency,
         "closed_loop": 3.9 * ones,
         "bandwidth": transistor_share * model_bandwidth,
+        "noise": 50e-9,
+        "noise_shares": {"bias": 0.5, "core": 0.5},
+    }
+    blocks = {
+        "frequency": frequency,
         "responses": {"x_held": [ones, x_current, mirror * x_current],
                       "x_free": [ones, ALPHA * parallel / (RX + parallel) * ones],
                       "z_node": [zt, beta * zt]},
         "cz_x_held": 0.7e-12,
-        "noise": 50e-9,
-        "noise_shares": {"bias": 0.5, "core": 0.5},
+        "out_level": 0.0,
     }
     passives = {"rf": RF, "rg": RG, "switch": 200.0}
     bits = (tuple(LSB * 2 ** k for k in range(model.BITS)), tuple(-LSB * 2 ** k for k in range(model.BITS)))
@@ -308,7 +312,7 @@ def known_runs(diamond_offset=0.010, z_current=0.0, transistor_share=1.1, trim_s
     core = {"diamond_offset": diamond_offset, "z_current": z_current, "trimmed_x": 0.0, "trimmed_z_current": 2e-6}
     core_powers = {"core": (30e-9) ** 2, "bias": (40e-9) ** 2}
     comparator = (0.0, 1e-4, 20.0)
-    return passives, amplifier, dac, full, core, core_powers, comparator, TEMPERATURE
+    return passives, amplifier, blocks, dac, full, core, core_powers, comparator, TEMPERATURE
 
 
 def known_closed_loop(f):
@@ -350,6 +354,7 @@ def test_model_figures_loop_parameters():
     assert printed["output_pole_mhz"] == pytest.approx(OUTPUT_POLE / 1e6, rel=0.02)
     assert printed["mirror_pole_mhz"] == pytest.approx(MIRROR_POLE / 1e6, rel=0.02)
     assert printed["cz_at_bw_pf"] == pytest.approx(CZ * 1e12, rel=1e-3)
+    assert printed["cz_x_held_10mhz_pf"] == pytest.approx(0.7)
     # the first frequency, 100 kHz, already sits above Zt's pole
     assert printed["gain_model"] == pytest.approx(abs(known_closed_loop(1e5)), rel=1e-6)
     assert printed["gain_transistor"] == pytest.approx(3.9)
@@ -398,7 +403,7 @@ def test_model_figures_noise_at_1mhz():
 
 def test_model_figures_refuse_an_undefined_block_run():
     runs = list(known_runs())
-    runs[5] = {"core": float("nan")}
+    runs[6] = {"core": float("nan")}
     with pytest.raises(model.ModelError):
         model_bench.model_figures(*runs)
 
@@ -406,10 +411,10 @@ def test_model_figures_refuse_an_undefined_block_run():
 def test_model_figures_comparator_offset_in_the_search():
     # out = 40 mV - c * 3.44 mV stays above a 3 mV comparator offset up to c = 10
     runs = list(known_runs(diamond_offset=0.010))
-    runs[6] = (3e-3, 1e-4, 20.0)
+    runs[7] = (3e-3, 1e-4, 20.0)
     printed, _ = model_bench.model_figures(*runs)
     assert printed["trim_code_model"] == 10
     assert printed["comparator_offset_mv"] == pytest.approx(3.0)
     assert printed["comparator_noise_uv"] == pytest.approx(100.0)
-    runs[6] = (-3e-3, 1e-4, 20.0)
+    runs[7] = (-3e-3, 1e-4, 20.0)
     assert model_bench.model_figures(*runs)[0]["trim_code_model"] == 12

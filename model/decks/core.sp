@@ -2,8 +2,10 @@ rimcalamp model: core and trim DAC fed from the bias block, Z held
 
 .include "$SIGNOFF_HEADER"
 .include "$SIGNOFF_NETLIST"
-* levels of the trimmed top and the model's weights
+* levels of the trimmed top
 .include "$MODEL_LEVELS"
+* the model's weights of X and Z at out
+.include "$MODEL_WEIGHTS"
 
 vdda vdda 0 {vdd}
 vrefsrc vref 0 {vdd/2}

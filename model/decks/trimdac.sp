@@ -15,7 +15,7 @@ vicomp icomp 0 {icomp_level}
 * Z held at its level in the trimmed top
 * Calibration mode, sign low, code zero, as the controller leaves reset.
 xdac z idac cal cal_bar sign sign_bar m0 mbar0 m1 mbar1 m2 mbar2 m3 mbar3 m4 mbar4 m5 mbar5 m6 mbar6 m7 mbar7 m8 mbar8 m9 mbar9 vdda 0 rimcalamp_trimdac
-vz z 0 {z_level}
+vz z 0 dc {z_level} ac 0
 vcal cal 0 {vdd}
 vcalbar cal_bar 0 0
 vsign sign 0 0
@@ -92,5 +92,64 @@ foreach sign_level 1 0
   let value = i(vz)
   echo "dac $sign_level full = $&value"
 end
+
+* the trimmed top's code in use: the current into Z, and Z's admittance
+* into the DAC (minus i(vz)) at 100 kHz and 10 MHz
+alter vcal dc=0
+alter vcalbar dc=$high
+if $trim_sign = 1
+  alter vsign dc=$high
+  alter vsignbar dc=0
+end
+if $b0 = 0
+  alter vm0 dc=0
+  alter vmbar0 dc=$high
+end
+if $b1 = 0
+  alter vm1 dc=0
+  alter vmbar1 dc=$high
+end
+if $b2 = 0
+  alter vm2 dc=0
+  alter vmbar2 dc=$high
+end
+if $b3 = 0
+  alter vm3 dc=0
+  alter vmbar3 dc=$high
+end
+if $b4 = 0
+  alter vm4 dc=0
+  alter vmbar4 dc=$high
+end
+if $b5 = 0
+  alter vm5 dc=0
+  alter vmbar5 dc=$high
+end
+if $b6 = 0
+  alter vm6 dc=0
+  alter vmbar6 dc=$high
+end
+if $b7 = 0
+  alter vm7 dc=0
+  alter vmbar7 dc=$high
+end
+if $b8 = 0
+  alter vm8 dc=0
+  alter vmbar8 dc=$high
+end
+if $b9 = 0
+  alter vm9 dc=0
+  alter vmbar9 dc=$high
+end
+op
+let value = i(vz)
+echo "dac trimmed = $&value"
+alter vz acmag=1
+ac lin 1 1e5 1e5
+let value = real(-i(vz))
+echo "dac conductance = $&value"
+ac lin 1 1e7 1e7
+let value = imag(-i(vz))/(2*pi*1e7)
+echo "dac capacitance = $&value"
 .endc
 .end
