@@ -1,64 +1,5 @@
 rimcalamp ac: closed-loop bandwidth and loop stability after a DC trim search
 
-* supplies and reference
-vdda vdda 0 {vdd}
-vccd vccd 0 {vccd}
-vrefsrc vrefs 0 {vdd/2}
-rref vrefs vref 1
-
-* input, 1 kOhm source
-vin ins 0 {vdd/2} ac 0
-rin ins inp 1k
-
-* the top, Tian probe between the output diamond and the feedback network
-xtop inp inm out fbo vref cal strobe sign m0 m1 m2 m3 m4 m5 m6 m7 m8 m9 decision vdda vccd 0 rimcalamp_analog_inner
-vprobe out fbo dc 0 ac 0
-iprobe 0 fbo dc 0 ac 0
-
-* load
-cload out 0 2p
-rload out vref 10k
-
-* test ports, open until the control section closes them
-* vzm carries the Z current when z is shorted for AC, which gives rx.
-iinx 0 inm dc 0 ac 0
-iinz 0 xtop.z dc 0 ac 0
-vzm xtop.z zshort dc 0
-cshortz zshort 0 1f
-cshortx inm 0 1f
-
-.include $ROOT/cells/rimcalamp_analog.spice
-.include $ROOT/benches/trim_search.inc
-
-.control
-* closed loop from the input
-alter vin acmag=1
-ac dec 40 1e5 2e9
-wrdata closed_loop.txt v(out) v(vref)
-alter vin acmag=0
-
-* Tian probe, voltage then current injection
-alter vprobe acmag=1
-ac dec 40 1e5 2e9
-wrdata tian_voltage.txt v(out) v(fbo)
-alter vprobe acmag=0
-alter iprobe acmag=1
-ac dec 40 1e5 2e9
-wrdata tian_current.txt i(vprobe)
-alter iprobe acmag=0
-
-* rx, current into inm with z held
-alter cshortz c=1
-alter iinx acmag=1
-ac dec 1 1e5 1e6
-wrdata rx.txt v(inm) i(vzm)
-alter iinx acmag=0
-alter cshortz c=1f
-
-* Z capacitance and resistance, current into z with inm held
-alter cshortx c=1
-alter iinz acmag=1
-ac dec 1 1e5 1e7
-wrdata znode.txt v(xtop.z)
-.endc
+.include $ROOT/benches/ac_circuit.inc
+.include $ROOT/benches/ac_analyses.inc
 .end
