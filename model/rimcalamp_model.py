@@ -10,6 +10,9 @@ BOLTZMANN = 1.380649e-23
 NOMINAL_GAIN = 4.0
 BITS = 10
 FULL_CODE = 2 ** BITS - 1
+# the controller takes a majority of three strobes on the last two bits
+VOTED_BITS = (1, 0)
+VOTES = 3
 
 
 class ModelError(Exception):
@@ -198,24 +201,28 @@ def worst_dnl(dac):
     return max(float(np.max(np.abs(dac.dnl(sign)))) for sign in (0, 1))
 
 
-def calibrate(out_at, comparator_offset=0.0, decision_noise=None):
+def calibrate(out_at, comparator_offset=0.0, decision_noise=None, voted_bits=VOTED_BITS, votes=VOTES):
     """The controller's search on a model of out (V against vref).
 
     out_at(code, sign, in_use) gives out. The sign is the decision at code
     zero, then each magnitude bit from the MSB stays while the decision
-    still equals the sign (rtl/rimcalamp_cal.sv). A decision is out above
-    the comparator's offset, plus one draw of its noise when given.
+    still equals the sign (rtl/rimcalamp_cal.sv); the bits in voted_bits
+    take the majority of that many strobes. A strobe is out above the
+    comparator's offset, plus one draw of its noise when given.
     Returns (sign, code, out in use).
     """
-    def decide(out):
+    def strobe(out):
         extra = decision_noise() if decision_noise else 0.0
         return 1 if out + extra > comparator_offset else 0
 
-    sign = decide(out_at(0, 0, False))
+    def decide(out, count):
+        return 1 if sum(strobe(out) for _ in range(count)) * 2 > count else 0
+
+    sign = decide(out_at(0, 0, False), 1)
     code = 0
     for k in reversed(range(BITS)):
         trial = code | 1 << k
-        if decide(out_at(trial, sign, False)) == sign:
+        if decide(out_at(trial, sign, False), votes if k in voted_bits else 1) == sign:
             code = trial
     return sign, code, out_at(code, sign, True)
 

@@ -418,3 +418,27 @@ def test_model_figures_comparator_offset_in_the_search():
     assert printed["comparator_noise_uv"] == pytest.approx(100.0)
     runs[7] = (-3e-3, 1e-4, 20.0)
     assert model_bench.model_figures(*runs)[0]["trim_code_model"] == 12
+
+
+def test_calibration_votes_on_the_last_bits_only():
+    # out 100.5 mV above vref, 1 mV a code: code 100 is found, bit 1's trial
+    # (102) sits 1.5 mV on the far side. Strobes count 1 for the sign, 8 for
+    # bits 9 to 2 and 3 each for bits 1 and 0, so strobe 10 is bit 1's first.
+    out_at = model.trimmed_out(1000, 0.1005, ideal_dac())
+
+    def kicks(*numbers):
+        count = [0]
+
+        def noise():
+            count[0] += 1
+            return 0.01 if count[0] in numbers else 0.0
+        return noise, count
+
+    noise, count = kicks()
+    assert model.calibrate(out_at, decision_noise=noise)[:2] == (1, 100)
+    assert count[0] == 1 + 8 + 2 * 3
+    # one kicked strobe of three is outvoted, two are not
+    assert model.calibrate(out_at, decision_noise=kicks(10)[0])[1] == 100
+    assert model.calibrate(out_at, decision_noise=kicks(10, 12)[0])[1] == 102
+    # without the vote the one kicked strobe keeps bit 1
+    assert model.calibrate(out_at, decision_noise=kicks(10)[0], voted_bits=())[1] == 102
