@@ -8,8 +8,10 @@ vground vss 0 0
 vtramp ptramp 0 {tramp}
 rtramp ptramp 0 1meg
 
+* calh high and calh_b low, the controller's reset state, which bypasses
+* the gate filter
 vmsupply vdda vdda_bias 0
-xbias icfoa_out idac_out icomp_out vdda_bias vss rimcalamp_bias
+xbias icfoa_out idac_out icomp_out vdda vss vdda_bias vss rimcalamp_bias
 
 vmcfoa icfoa_out icfoa_in 0
 vmdac idac_out idac_in 0
@@ -38,7 +40,7 @@ xpcomp pcomp icomp_in vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=
 vpcomp pcomp 0 0
 
 * started state for the reference operating point
-.nodeset v(xbias.vn)=1.2 v(xbias.vp)=3.4
+.nodeset v(xbias.vn)=1.2 v(xbias.vd)=1.2 v(xbias.vnf)=1.2 v(xbias.vp)=3.4
 
 .control
 set noaskquit

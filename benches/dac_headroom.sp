@@ -11,8 +11,8 @@ rimcalamp dac_headroom: the trim DAC's output devices against the Z swing
 * supplies
 vdda vdda 0 {vdd}
 
-* bias block, its other outputs loaded by PMOS diodes
-xbias icfoa idac icomp vdda 0 rimcalamp_bias
+* bias block in use, its other outputs loaded by PMOS diodes
+xbias icfoa idac icomp 0 vdda vdda 0 rimcalamp_bias
 xpcfoa icfoa icfoa vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xpcomp icomp icomp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 .nodeset v(xbias.vn)=1.2 v(xbias.vp)=3.4

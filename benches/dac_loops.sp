@@ -8,8 +8,8 @@ rimcalamp dac_loops: loop gain of the trim DAC's two reference loops
 * supplies
 vdda vdda 0 {vdd}
 
-* bias block, its other outputs loaded by PMOS diodes
-xbias icfoa idac icomp vdda 0 rimcalamp_bias
+* bias block in calibration, its other outputs loaded by PMOS diodes
+xbias icfoa idac icomp vdda 0 vdda 0 rimcalamp_bias
 xpcfoa icfoa icfoa vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xpcomp icomp icomp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 

@@ -9,7 +9,7 @@ xinner inp inm out out vref cal strobe sign m0 m1 m2 m3 m4 m5 m6 m7 m8 m9 decisi
 * probe between them. The product ties them in rimcalamp_analog above.
 .subckt rimcalamp_analog_inner inp inm out feedback_top vref cal strobe sign m0 m1 m2 m3 m4 m5 m6 m7 m8 m9 decision vdda vccd vss
 
-xbias icfoa idac icomp vdda vss rimcalamp_bias
+xbias icfoa idac icomp calh calh_b vdda vss rimcalamp_bias
 xswitch inp y vref calh calh_b vdda vss rimcalamp_calswitch
 xcore y inm out z icfoa vdda vss rimcalamp_cfoa
 xfeedback feedback_top inm vref vss rimcalamp_feedback

@@ -1,18 +1,17 @@
 * rimcalamp feedback network
 .subckt rimcalamp_feedback out x vref vss
 
-* Rf, 2.7 kOhm: the trim current through Rf || Rg falls as Rf grows
-xrf out x vss sky130_fd_pr__res_high_po w=1.41 l=10.6
+* Rf and Rg from one unit of 2.67 kOhm
+* 5.73 um wide for a quarter of the mismatch of a 1.41 um unit
+xrf out x vss sky130_fd_pr__res_high_po w=5.73 l=46.8
 
 * Rg, three units in parallel
-* Units are 0.29 um shorter than Rf, for a ratio of 3.08 that offsets the
-* input diamond's gain of about 0.976 and a loop gain that falls to about
-* 40 dB at hot corners, where the trim DAC's output resistance loads Z.
-xrg1 x vref vss sky130_fd_pr__res_high_po w=1.41 l=10.31
-xrg2 x vref vss sky130_fd_pr__res_high_po w=1.41 l=10.31
-xrg3 x vref vss sky130_fd_pr__res_high_po w=1.41 l=10.31
+* Gain 8 will add four more units in parallel, so Rf and the bandwidth stay.
+xrg1 x vref vss sky130_fd_pr__res_high_po w=5.73 l=46.8
+xrg2 x vref vss sky130_fd_pr__res_high_po w=5.73 l=46.8
+xrg3 x vref vss sky130_fd_pr__res_high_po w=5.73 l=46.8
 
-* wire, out to x and x to vref, 60 um each
-cwout out vss 6f
-cwx x vss 8f
+* wire, out to x and x to vref across the unit array, 80 um each
+cwout out vss 8f
+cwx x vss 11f
 .ends rimcalamp_feedback

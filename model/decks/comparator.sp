@@ -8,8 +8,8 @@ rimcalamp model: comparator fed from the bias block
 vdda vdda 0 {vdd}
 vrefsrc vref 0 {vdd/2}
 
-* bias, its other outputs held at their loads' levels in the trimmed top
-xbias icfoa idac icomp vdda 0 rimcalamp_bias
+* bias in calibration, its other outputs held at their loads' levels in the trimmed top
+xbias icfoa idac icomp vdda 0 vdda 0 rimcalamp_bias
 vicfoa icfoa 0 {icfoa_level}
 vidac idac 0 {idac_level}
 

@@ -8,8 +8,8 @@ rimcalamp model: core and trim DAC fed from the bias block, Z held
 vdda vdda 0 {vdd}
 vrefsrc vref 0 {vdd/2}
 
-* bias, the comparator's output held at its load's level in the trimmed top
-xbias icfoa idac icomp vdda 0 rimcalamp_bias
+* bias in use, the comparator's output held at its load's level in the trimmed top
+xbias icfoa idac icomp 0 vdda vdda 0 rimcalamp_bias
 vicomp icomp 0 {icomp_level}
 
 * core, Y at vref, Z held at its level in the trimmed top

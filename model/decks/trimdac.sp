@@ -7,8 +7,8 @@ rimcalamp model: trim DAC fed from the bias block, Z held
 
 vdda vdda 0 {vdd}
 
-* bias, its other outputs held at their loads' levels in the trimmed top
-xbias icfoa idac icomp vdda 0 rimcalamp_bias
+* bias in calibration, its other outputs held at their loads' levels in the trimmed top
+xbias icfoa idac icomp vdda 0 vdda 0 rimcalamp_bias
 vicfoa icfoa 0 {icfoa_level}
 vicomp icomp 0 {icomp_level}
 

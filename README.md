@@ -108,8 +108,8 @@ planted layout fault.
 | Cell | Function |
 |---|---|
 | rimcalamp_cfoa | Input diamond, translinear Z mirrors with low-voltage cascodes, a 10 um square MIM at Z, output diamond. Drawn in Magic by `layout/rimcalamp_cfoa.tcl` |
-| rimcalamp_feedback | Rf (one 2.7 kOhm res_high_po unit) and Rg (three shorter units in parallel) |
-| rimcalamp_bias | Beta multiplier with start-up and cascoded outputs for the core, the DAC and the comparator |
+| rimcalamp_feedback | Rf (one 2.67 kOhm res_high_po unit, 5.73 um wide) and Rg (three equal units in parallel) |
+| rimcalamp_bias | Beta multiplier with start-up and cascoded outputs for the core, the DAC and the comparator, the first two behind an RC filter that is bypassed while calibrating |
 | rimcalamp_trimdac | Sign and 10-bit binary-weighted current DAC at Z, NMOS and PMOS arrays of unit cells steered between Z and a dump node during calibration, reference loops on quiet copies of the gate lines, and clamps that keep Z off the rails when out overloads. Written by `scripts/write_trimdac.py` |
 | rimcalamp_comparator | Preamplifier and latch, out against vref, powered during calibration only |
 | rimcalamp_calswitch | PMOS series switch inp to Y, transmission gate Y to vref |
@@ -163,10 +163,11 @@ The whole-circuit configuration holds three command benches beside its
 decks. `model` runs the error and noise model (`model/`) on block decks of
 its own at each corner. `logic` runs the controller's self-checking bench
 and its reset test in Icarus (`tb/`). `flow` runs `flow/flow.sh`, the
-kit's stock flow on sky130hd, and reads its slack and violations. Four
+kit's stock flow on sky130hd, and reads its slack and violations. Five
 planted faults are patches in `tests/faults/`, applied to a copy by
-signoff. The bias start-up gate grounded fails bias_settle, Rf drawn half
-as long again fails both bw_closed_loop and the model's own model_bw, and
+signoff. The bias start-up gate grounded fails bias_settle, as does the
+bias filter's bypass driven with the wrong polarity. Rf drawn five times
+as long fails both bw_closed_loop and the model's own model_bw, and
 a magnitude bit kept on the wrong decision fails the logic bench. The
 drawn core's configuration plants a floating finger that LVS catches.
 
