@@ -12,8 +12,8 @@ vdda vdda 0 {vdd}
 vrefsrc vrefs 0 {vdd/2}
 rref vrefs vref 1
 
-* bias block, its other outputs held at their loads' levels
-xbias icfoa idac icomp vdda 0 rimcalamp_bias
+* bias block in use, its other outputs held at their loads' levels
+xbias icfoa idac icomp 0 vdda vdda 0 rimcalamp_bias
 vidac idac 0 {idac_level}
 vicomp icomp 0 {icomp_level}
 
