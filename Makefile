@@ -7,7 +7,7 @@ CORNERS := tt,ss_cold,ss_hot,ff_hot,sf_cold,fs_hot
 CROSSINGS := ss_cold,cross_ff_hot_4v5,cross_ss_cold_rc_low,cross_ff_hot_rc_high
 JOBS ?= 4
 
-.PHONY: all rtl typical test unit signoff clean headroom crossings
+.PHONY: all rtl typical test unit signoff clean headroom crossings gain8
 
 all: typical
 
@@ -54,10 +54,14 @@ unit:
 signoff: rtl layout
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-# records outside CI, kept in doc/crossings.rst
+# records outside CI, kept in doc/crossings.rst, and ac at gain 8
 headroom: rtl
 	mkdir -p build/records
 	signoff sim $(RECORDS) headroom dac_headroom --corner $(CORNERS) --at vdd=4.5 --schematic --samples 0 -j $(JOBS) --out build/records/headroom > build/records/headroom.log 2>&1; status=$$?; cat build/records/headroom.log; exit $$status
+
+gain8: rtl
+	mkdir -p build/records
+	signoff sim $(RECORDS) ac_gain8 --corner $(CORNERS) --schematic --samples 0 -j $(JOBS) --out build/records/gain8 > build/records/gain8.log 2>&1; status=$$?; cat build/records/gain8.log; exit $$status
 
 crossings: rtl
 	mkdir -p build/records
