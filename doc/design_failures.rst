@@ -383,3 +383,23 @@ only at the end of the run, 8.4 us. The p-side's dip had never been
 measured as a cause, and with vcasp back on 40 um the same run settled it
 by 4.5 us and gave the same code and offset, since its sign uses the NMOS
 array. vcasp is back on 40 um, and only vcasn keeps 80 um.
+
+Bias filter on the beta multiplier's own line
+---------------------------------------------
+
+The first bias filter hung 9 pF on the beta multiplier's gate line vn
+through its bypass. bias_settle read 2.57 us at tt, against at most 2. The
+waveform showed vn crawling from 0.92 to 1.16 V over 3 us, because only the
+loop's own few microamps charged the capacitor while the loop regenerated.
+A separate 20 uA diode (xmp4 and xmn5) now drives a 5.4 pF filter, which
+settles in 0.38 us at tt and 0.81 us at ss_cold.
+
+Charge from the filter's bypass at the end of calibration
+---------------------------------------------------------
+
+With an NMOS bypass alone, the filtered line fell 0.29 mV at tt when calh
+fell. That moved the core's and the DAC's bias currents by about 0.1%, and
+the line took 11 us to recover. A 1.3 um PMOS on calh_b beside it takes the
+opposite charge and leaves 8 uV at tt and at most 22 uV over the corners.
+These figures come from hand runs of the bias deck outside signoff, with
+calh stepped low at 4 us.
