@@ -4,8 +4,10 @@
 // sign-magnitude current trim. After the synchronised reset release it waits
 // for the DAC reference and the comparator, decides the sign at code zero,
 // then keeps each magnitude bit from the MSB while the decision still equals
-// the sign, four clocks a decision. A rising edge on recalibrate reruns the
-// search, and code and full_scale hold the last result until it ends.
+// the sign, four clocks a decision. The last two bits, where the comparator's
+// noise decides most often, take the majority of three strobes, two clocks
+// each further strobe. A rising edge on recalibrate reruns the search, and
+// code and full_scale hold the last result until it ends.
 module rimcalamp_cal (
     input  logic        clk,
     input  logic        rst_n,
@@ -24,6 +26,8 @@ module rimcalamp_cal (
     localparam logic [2:0] LAST_WAIT = 3'd7;
     // step 10 decides the sign, steps 9 to 0 the magnitude bits
     localparam logic [3:0] SIGN_STEP = 4'd10;
+    // steps below this one take three votes
+    localparam logic [3:0] VOTED_STEPS = 4'd2;
 
     typedef enum logic [2:0] {
         WAIT,
@@ -40,6 +44,11 @@ module rimcalamp_cal (
 
     logic [9:0] kept;
     logic       keep;
+    logic       agree;
+    logic       voted;
+    logic       last_vote;
+    logic [1:0] votes;
+    logic [1:0] agreeing;
 
     // reset synchroniser
     logic [1:0] reset_stages;
@@ -70,7 +79,12 @@ module rimcalamp_cal (
     assign restart = recalibrate_stages[1] && !recalibrate_stages[2];
 
     // not yet overcorrected
-    assign keep = (decision == sign);
+    assign agree = (decision == sign);
+
+    // majority of three on the voted steps
+    assign voted = (step < VOTED_STEPS);
+    assign last_vote = !voted || votes == 2'd2;
+    assign keep = voted ? (agreeing + agree >= 2'd2) : agree;
 
     always_comb begin
         kept = magnitude;
@@ -83,6 +97,8 @@ module rimcalamp_cal (
             state      <= WAIT;
             wait_count <= '0;
             step       <= SIGN_STEP;
+            votes      <= '0;
+            agreeing   <= '0;
             cal        <= 1'b1;
             strobe     <= 1'b0;
             sign       <= 1'b0;
@@ -94,6 +110,8 @@ module rimcalamp_cal (
             state      <= WAIT;
             wait_count <= '0;
             step       <= SIGN_STEP;
+            votes      <= '0;
+            agreeing   <= '0;
             cal        <= 1'b1;
             strobe     <= 1'b0;
             sign       <= 1'b0;
@@ -118,7 +136,12 @@ module rimcalamp_cal (
                     strobe <= 1'b0;
                 end
                 CAPTURE: begin
-                    if (step == SIGN_STEP) begin
+                    if (!last_vote) begin
+                        votes    <= votes + 2'd1;
+                        agreeing <= agreeing + {1'b0, agree};
+                        strobe   <= 1'b1;
+                        state    <= STROBE;
+                    end else if (step == SIGN_STEP) begin
                         sign         <= decision;
                         magnitude[9] <= 1'b1;
                         step         <= 4'd9;
@@ -134,6 +157,8 @@ module rimcalamp_cal (
                         magnitude           <= kept;
                         magnitude[step - 1] <= 1'b1;
                         step                <= step - 4'd1;
+                        votes               <= '0;
+                        agreeing            <= '0;
                         state               <= SET;
                     end
                 end

@@ -3,12 +3,12 @@
 
 Plain ngspice picks a binned model by the total width of an instance, and
 ngspice in HSPICE mode, which signoff runs, by the width of one finger.
-Every current-source bit is built from repeated instances of sixteen unit
-fingers (the four smallest bits from one instance each), so that a bit
-ratios to its LSB in HSPICE mode, and the array followers are one instance
-of many fingers. The kit scales an instance's mismatch by its whole area,
-so a bit's current spreads as it would from separate units. Every other
-device keeps its finger and total width in one bin.
+Every current-source bit, and every group of units on a quiet line, is
+built from repeated instances of at most sixteen unit fingers, so that a
+bit ratios to its LSB in HSPICE mode, and the array followers are
+instances of many fingers. The kit scales an instance's mismatch by its
+whole area, so a bit's current spreads as it would from separate units.
+Every other device keeps its finger and total width in one bin.
 
 The devices sit in rimcalamp_trimdac_inner, whose reference loops are open
 between each gain node and the gate of its loop follower, with both ends as
@@ -25,17 +25,24 @@ NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
 BITS = 10
 
-# unit sources (W, L): Vdsat near 0.4 V (n) and 0.55 V (p) at ff_hot, and
-# 0.65 % (n) and 0.7 % (p) current sigma at tt from the kit's Vt mismatch
-N_UNIT = (4, 14)
-P_UNIT = (5, 12)
+# Unit sources (W, L) at 15/37 of the width of the 4 by 14 and 5 by 12 um
+# units that they replace, so that 37 reference units at 20 uA give an LSB
+# of 0.54 uA at the same overdrive: Vdsat near 0.4 V (n) and 0.55 V (p) at
+# ff_hot, and about 1 % current sigma from the kit's Vt mismatch.
+N_UNIT = (1.62, 14)
+P_UNIT = (2.03, 12)
+REFERENCE_UNITS = 37
 # steering switch of 256 LSB (W, L, fingers, copies); long enough for a
-# gm/gds of 100 to 300, fingers shared at the drain to spare Z
+# gm/gds of 100 to 300, fingers shared at the drain to spare Z. The sizes
+# are those drawn for the 1.33 uA LSB, so Z's capacitance is unchanged.
 N_SWITCH = (14.4, 0.9, 2, 1)
 P_SWITCH = (14.4, 1.05, 2, 2)
 
-# fingers of the array follower on each gate line, each a loop follower's size
-ARRAY_FOLLOWERS = 45
+# Fingers of the array follower on each gate line, each a loop follower's
+# size. All of them drive the line during calibration, and the holding
+# ones alone after it.
+ARRAY_FOLLOWERS = 18
+HOLDING_FOLLOWERS = 6
 
 # model bins of the kit (um); a size on an edge picks either side
 W_EDGES = {"n": [0.42, 0.75, 1, 3, 5, 7, 15, 20, 1010],
@@ -89,15 +96,10 @@ class Netlist:
         self.lines.append("")
 
     def units(self, prefix, d, g, s, b, kind, count):
+        """count unit fingers, in instances of at most sixteen."""
         w, l = N_UNIT if kind == "n" else P_UNIT
-        for i in range(count):
-            self.mos(f"{prefix}_{i}", d, g, s, b, kind, w, l)
-
-    def array(self, prefix, d, g, s, b, kind, count):
-        """count unit fingers, in instances of sixteen where there are sixteen."""
-        w, l = N_UNIT if kind == "n" else P_UNIT
-        fingers = min(count, 16)
-        for i in range(count // fingers):
+        for i, start in enumerate(range(0, count, 16)):
+            fingers = min(16, count - start)
             self.mos(f"{prefix}_{i}", d, g, s, b, kind, fingers * w, l, fingers, group=True)
 
     def nand(self, name, out, a, b):
@@ -123,10 +125,10 @@ class Netlist:
         self.mos(f"{name}_p", gate, inp, "vdda", "vdda", "p", 1.2, 2.5)
 
 
-def switch_shapes(kind, k):
-    """(width, length, fingers, copies) of the switches of bit k, all at the density of the 256 LSB switch."""
+def switch_shapes(kind, lsb):
+    """(width, length, fingers, copies) of a switch for lsb LSB, at the density of the 256 LSB switch."""
     width, length, fingers, copies = N_SWITCH if kind == "n" else P_SWITCH
-    share = copies * 2 ** (k - 8)
+    share = copies * lsb / 256
     if share >= 1:
         return width, length, fingers, int(share)
     width = round(width * share, 3)
@@ -156,20 +158,22 @@ def build():
     net.mos("mpd", "dumpfeed", "ibias", "vdda", "vdda", "p", 4, 5)
     net.blank()
 
+    lsb = 20 / REFERENCE_UNITS
     net.comment("nmos common-node level")
     net.comment("nfloor sits a weakly inverted gate-source voltage under the units',")
     net.comment("about their overdrive plus 0.1 V, so it tracks their Vdsat")
     net.comment("isolated p-well with body at source, 2 uA")
     net.mos("mwn", "vdda", "nquiet", "nfloor", "nfloor", "n", 100, 2.2)
-    net.comment("12 uA sink, nine nmos units")
-    net.units("mfs", "nfloor", "nquiet", "vss", "vss", "n", 9)
-    net.comment("bit 3's switch at 7.5 LSB, so that vcasn less a switch's Vgs is nfloor")
-    net.mos("mcn", "cn", "cn", "nfloor", "vss", "n", *switch_shapes("n", 3)[:2])
+    net.comment("12 uA sink, 22 nmos units")
+    net.units("mfs", "nfloor", "nquiet", "vss", "vss", "n", 22)
+    replica = round(10 / lsb)
+    net.comment(f"a switch for {replica} LSB carries 10 uA, so that vcasn less a switch's Vgs is nfloor")
+    net.mos("mcn", "cn", "cn", "nfloor", "vss", "n", *switch_shapes("n", replica)[:2])
     net.comment("level shift matched to the follower")
     net.mos("mln", "vcasnhigh", "vcasnhigh", "cn", "vss", "n", 2.4, 0.5, 2)
-    net.comment("follower supplies the gate charge of the switches, 10.7 uA")
+    net.comment("follower supplies the gate charge of the switches, 10.8 uA")
     net.mos("mfcn", "vdda", "vcasnhigh", "vcasn", "vss", "n", 2.4, 0.5, 2)
-    net.units("mvn", "vcasn", "nquiet", "vss", "vss", "n", 8)
+    net.units("mvn", "vcasn", "nquiet", "vss", "vss", "n", 20)
     net.comment("Each switch that turns on takes its gate charge from vcasn. An 80 um")
     net.comment("MIM holds the dip near 4 mV, so that the common nodes and the gate")
     net.comment("line have settled by the strobe. With 40 um the search dropped bits.")
@@ -179,52 +183,94 @@ def build():
     net.comment("pmos common-node level, mirror of the nmos one")
     net.comment("own n-well at the source, 1.3 uA")
     net.mos("mwp", "vss", "pquiet", "pfloor", "pfloor", "p", 60, 2.2)
-    net.comment("12 uA source, nine pmos units")
-    net.units("mfsp", "pfloor", "pquiet", "vdda", "vdda", "p", 9)
-    net.comment("bit 3's switch at 8 LSB")
-    net.mos("mcp", "cp", "cp", "pfloor", "vdda", "p", *switch_shapes("p", 3)[:2])
+    net.comment("12 uA source, 22 pmos units")
+    net.units("mfsp", "pfloor", "pquiet", "vdda", "vdda", "p", 22)
+    net.comment("a switch for 20 LSB, the chain's current")
+    net.mos("mcp", "cp", "cp", "pfloor", "vdda", "p", *switch_shapes("p", 20)[:2])
     net.mos("mlp", "vcasplow", "vcasplow", "cp", "cp", "p", 4.8, 0.5)
-    net.comment("10.7 uA chain sink, eight nmos units")
-    net.units("mcs", "vcasplow", "nquiet", "vss", "vss", "n", 8)
-    net.comment("follower takes the gate charge that the drivers dump, 10.7 uA")
+    net.comment("10.8 uA chain sink, 20 nmos units")
+    net.units("mcs", "vcasplow", "nquiet", "vss", "vss", "n", 20)
+    net.comment("follower takes the gate charge that the drivers dump, 10.8 uA")
     net.mos("mfcp", "vss", "vcasplow", "vcasp", "vcasp", "p", 4.8, 0.5)
-    net.units("mvp", "vcasp", "pquiet", "vdda", "vdda", "p", 8)
+    net.units("mvp", "vcasp", "pquiet", "vdda", "vdda", "p", 20)
     net.raw("xcvp vcasp vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40")
     net.blank()
 
+    helpers = ARRAY_FOLLOWERS - HOLDING_FOLLOWERS
     net.comment("nmos gate line")
     net.comment("The loop regulates a quiet copy of the gate line that carries only")
     net.comment("the reference and bias units. The array's line is driven open loop by")
-    net.comment(f"a follower of {ARRAY_FOLLOWERS} loop followers' size, so that the array's channel")
+    net.comment("followers of the loop follower's size, so that the array's channel")
     net.comment("charge, which jumps when cells switch off or Z overloads, never")
     net.comment("reaches the loop's integrator.")
-    net.comment("15 units at 20 uA set the LSB")
-    net.mos("mcrn", "ndrive", "vcasn", "nrefcommon", "vss", "n", 3.4, 0.9)
-    net.units("mrn", "nrefcommon", "nquiet", "vss", "vss", "n", 15)
+    net.comment(f"{REFERENCE_UNITS} units at 20 uA set the LSB")
+    net.mos("mcrn", "ndrive", "vcasn", "nrefcommon", "vss", "n", *switch_shapes("n", REFERENCE_UNITS)[:2])
+    net.units("mrn", "nrefcommon", "nquiet", "vss", "vss", "n", REFERENCE_UNITS)
     net.comment("loop follower and its diode loads, three copies, so that the pole")
-    net.comment("of the 55 units on the quiet line sits well above the loop's crossover")
+    net.comment("of the quiet line's 146 units sits well above the loop's crossover")
     for i in range(3):
         net.mos(f"mfnq_{i}", "vdda", "nfollow", "nquiet", "vss", "n", 6, 1.2)
         net.mos(f"mdnq_{i}", "nquiet", "nquiet", "vss", "vss", "n", 2, 2.2)
-    net.comment(f"array follower, {ARRAY_FOLLOWERS} fingers, about 200 uA at tt")
-    net.comment("It pulls the 170 pF line back after an overload of Z")
+    net.comment(f"array followers, {ARRAY_FOLLOWERS} fingers, about 80 uA at tt in calibration")
+    net.comment("They pull the 70 pF line back after an overload of Z")
     net.comment("has pushed the cells into triode and kicked the line through Cgd.")
-    net.mos("mfna", "vdda", "ndrive", "ngate", "vss", "n", 6 * ARRAY_FOLLOWERS, 1.2, ARRAY_FOLLOWERS, group=True)
-    net.mos("mdna", "ngate", "ngate", "vss", "vss", "n", 2 * ARRAY_FOLLOWERS, 2.2, ARRAY_FOLLOWERS, group=True)
+    net.comment(f"{HOLDING_FOLLOWERS} fingers hold the line after calibration")
+    net.mos("mfna", "vdda", "ndrive", "ngate", "vss", "n", 6 * HOLDING_FOLLOWERS, 1.2, HOLDING_FOLLOWERS, group=True)
+    net.mos("mdna", "ngate", "ngate", "vss", "vss", "n", 2 * HOLDING_FOLLOWERS, 2.2, HOLDING_FOLLOWERS, group=True)
+    net.comment(f"{helpers} more during calibration and for a while after it")
+    net.comment("Each helper and its diodes balance at their own node, so the joining")
+    net.comment("switch carries only their mismatch current and leaves the line's")
+    net.comment("level where it was.")
+    net.mos("mfnh", "vdda", "nhelpgate", "nhelp", "vss", "n", 6 * helpers, 1.2, helpers, group=True)
+    net.mos("mdnh", "nhelp", "nhelp", "vss", "vss", "n", 2 * helpers, 2.2, helpers, group=True)
+    net.comment("wide, as the helpers' recovery current passes it")
+    net.mos("mnhj", "ngate", "nhelpon", "nhelp", "vss", "n", 14, 0.5)
+    net.comment("The helpers' gates leave ndrive through a small switch and are then")
+    net.comment("pulled off. Cutting their drains instead put them in triode, and")
+    net.comment("their channel charge kicked ndrive and every line by 16 mV.")
+    net.mos("mnhg", "ndrive", "nhelpon", "nhelpgate", "vss", "n", 1.2, 0.5)
+    net.comment("pulled to their own source, so that the gate switch stays off")
+    net.mos("mnho", "nhelpgate", "nhelpon_b", "nhelp", "vss", "n", 0.6, 0.5)
+    net.comment("When cal falls, the cells that leave the dump fall into triode and")
+    net.comment("take channel charge from the line, about 0.1 V of it. The helpers")
+    net.comment("stay on while the line recovers, and leave as nhelpon ramps down")
+    net.comment("over about 0.3 us: their gates first, then the join, then the pull-off.")
+    net.comment("The ramp runs through long devices off cal_b. Units on the quiet")
+    net.comment("line fell into triode at its end and kicked the reference loop.")
+    net.mos("mnru", "nhelpon", "cal_b", "vdda", "vdda", "p", 1.2, 0.5)
+    net.mos("mnrd_0", "nhelpon", "cal_b", "nramp_0", "vss", "n", 0.5, 20)
+    net.mos("mnrd_1", "nramp_0", "cal_b", "nramp_1", "vss", "n", 0.5, 20)
+    net.mos("mnrd_2", "nramp_1", "cal_b", "vss", "vss", "n", 0.5, 20)
+    net.raw("xcnr nhelpon vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12")
+    net.comment("inverter with a low threshold, so the pull-off comes last")
+    net.mos("mnip", "nhelpon_b", "nhelpon", "vdda", "vdda", "p", 1.1, 3.5)
+    net.mos("mnin", "nhelpon_b", "nhelpon", "vss", "vss", "n", 4, 0.5)
     net.comment("loop compensation")
     net.raw("xccn ndrive vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50")
     net.blank()
 
     net.comment("pmos gate line, as the nmos one")
-    net.comment("15 nmos units on the quiet line sink the pmos reference")
-    net.units("mnm", "nsinkcommon", "nquiet", "vss", "vss", "n", 15)
-    net.mos("mcsn", "pdrive", "vcasn", "nsinkcommon", "vss", "n", 3.4, 0.9)
-    net.mos("mcrp", "pdrive", "vcasp", "prefcommon", "vdda", "p", 6.9, 1.05)
-    net.units("mrp", "prefcommon", "pquiet", "vdda", "vdda", "p", 15)
+    net.comment(f"{REFERENCE_UNITS} nmos units on the quiet line sink the pmos reference")
+    net.units("mnm", "nsinkcommon", "nquiet", "vss", "vss", "n", REFERENCE_UNITS)
+    net.mos("mcsn", "pdrive", "vcasn", "nsinkcommon", "vss", "n", *switch_shapes("n", REFERENCE_UNITS)[:2])
+    net.mos("mcrp", "pdrive", "vcasp", "prefcommon", "vdda", "p", *switch_shapes("p", REFERENCE_UNITS)[:2])
+    net.units("mrp", "prefcommon", "pquiet", "vdda", "vdda", "p", REFERENCE_UNITS)
     net.mos("mfpq", "vss", "pfollow", "pquiet", "pquiet", "p", 12, 1.2)
     net.mos("mdpq", "pquiet", "pquiet", "vdda", "vdda", "p", 2, 1.2)
-    net.mos("mfpa", "vss", "pdrive", "pgate", "pgate", "p", 12 * ARRAY_FOLLOWERS, 1.2, ARRAY_FOLLOWERS, group=True)
-    net.mos("mdpa", "pgate", "pgate", "vdda", "vdda", "p", 2 * ARRAY_FOLLOWERS, 1.2, ARRAY_FOLLOWERS, group=True)
+    net.mos("mfpa", "vss", "pdrive", "pgate", "pgate", "p", 12 * HOLDING_FOLLOWERS, 1.2, HOLDING_FOLLOWERS, group=True)
+    net.mos("mdpa", "pgate", "pgate", "vdda", "vdda", "p", 2 * HOLDING_FOLLOWERS, 1.2, HOLDING_FOLLOWERS, group=True)
+    net.mos("mfph", "vss", "phelpgate", "phelp", "phelp", "p", 12 * helpers, 1.2, helpers, group=True)
+    net.mos("mdph", "phelp", "phelp", "vdda", "vdda", "p", 2 * helpers, 1.2, helpers, group=True)
+    net.mos("mphj", "pgate", "phelpon", "phelp", "vdda", "p", 36, 0.5, 3, group=True)
+    net.mos("mphg", "pdrive", "phelpon", "phelpgate", "vdda", "p", 2.4, 0.5)
+    net.mos("mpho", "phelpgate", "phelpon_b", "phelp", "vdda", "p", 0.6, 0.5)
+    net.comment("phelpon ramps up after calibration, as nhelpon ramps down")
+    net.mos("mprd", "phelpon", "cal", "vss", "vss", "n", 0.6, 0.5)
+    net.mos("mpru", "phelpon", "cal", "vdda", "vdda", "p", 0.5, 20)
+    net.raw("xcpr phelpon vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12")
+    net.comment("inverter with a high threshold")
+    net.mos("mpip", "phelpon_b", "phelpon", "vdda", "vdda", "p", 4, 0.5)
+    net.mos("mpin", "phelpon_b", "phelpon", "vss", "vss", "n", 0.6, 3.5)
     net.comment("to vdda, so that the pmos line starts off and settles from above")
     net.raw("xccp vdda pdrive sky130_fd_pr__cap_mim_m3_1 w=50 l=50")
     net.blank()
@@ -238,8 +284,8 @@ def build():
     net.mos("mzl1", "zlowbias", "zlowbias", "zlowmid", "vss", "n", 2, 0.5)
     net.mos("mzl2", "zlowmid", "zlowmid", "vss", "vss", "n", 2, 0.5)
     net.mos("kzl", "vdda", "zlowbias", "z", "vss", "n", 14, 0.5)
-    net.comment("5.3 uA out of two pmos diodes")
-    net.units("mzs", "zhighbias", "nquiet", "vss", "vss", "n", 4)
+    net.comment("5.4 uA out of two pmos diodes")
+    net.units("mzs", "zhighbias", "nquiet", "vss", "vss", "n", 10)
     net.mos("mzh1", "zhighmid", "zhighmid", "vdda", "vdda", "p", 4, 0.5)
     net.comment("Bodies at vdda: a well at Z would hang a gate-body capacitance")
     net.comment("on Z that changes with its swing, which read as HD2 of -71 dBc at tt.")
@@ -273,9 +319,9 @@ def build():
         net.ndriver(f"dnd{k}", f"ndumpgate{k}", f"ndump{k}_b")
         net.pdriver(f"dpz{k}", f"pzgate{k}", f"psel{k}")
         net.pdriver(f"dpd{k}", f"pdumpgate{k}", f"pdump{k}")
-        net.comment("switches, Vdsat at full scale 0.27 to 0.62 V (n) and 0.43 to 0.92 V (p), ss_cold to ff_hot" if first else "switches")
-        nw, nl, nfingers, ncopies = switch_shapes("n", k)
-        pw, pl, pfingers, pcopies = switch_shapes("p", k)
+        net.comment("switches, drawn for 2.5 times the LSB, which lowers their Vdsat and Z's swing limit" if first else "switches")
+        nw, nl, nfingers, ncopies = switch_shapes("n", count)
+        pw, pl, pfingers, pcopies = switch_shapes("p", count)
         for i in range(ncopies):
             net.mos(f"snz{k}_{i}", "z", f"nzgate{k}", f"ncommon{k}", "vss", "n", nw, nl, nfingers)
             net.mos(f"snd{k}_{i}", "dump", f"ndumpgate{k}", f"ncommon{k}", "vss", "n", nw, nl, nfingers)
@@ -287,8 +333,8 @@ def build():
         net.mos(f"kn{k}", "vss", "vcasn", f"ncommon{k}", "vdda", "p", clamp, 0.5)
         net.mos(f"kp{k}", "vdda", "vcasp", f"pcommon{k}", "vss", "n", clamp, 0.5)
         net.comment("sources" if not first else "sources, in instances of sixteen unit fingers")
-        net.array(f"csn{k}", f"ncommon{k}", "ngate", "vss", "vss", "n", count)
-        net.array(f"csp{k}", f"pcommon{k}", "pgate", "vdda", "vdda", "p", count)
+        net.units(f"csn{k}", f"ncommon{k}", "ngate", "vss", "vss", "n", count)
+        net.units(f"csp{k}", f"pcommon{k}", "pgate", "vdda", "vdda", "p", count)
         net.blank()
 
     net.comment("half LSB, two units in series, to z only after calibration")
@@ -311,9 +357,9 @@ def build():
     net.raw("cwz z vss 30f")
     net.raw("* wire, 200 um")
     net.raw("cwd dump vss 30f")
-    net.raw("* wire, 5 mm through each array")
-    net.raw("cwng ngate vss 750f")
-    net.raw("cwpg pgate vss 750f")
+    net.raw("* wire, 3.5 mm through each array")
+    net.raw("cwng ngate vss 525f")
+    net.raw("cwpg pgate vss 525f")
     net.raw("* wire, 400 um along the drivers")
     net.raw("cwvn vcasn vss 60f")
     net.raw("cwvp vcasp vss 60f")
@@ -324,7 +370,7 @@ def build():
     net.raw("cwnf nfloor vss 60f")
     net.raw("cwpf pfloor vss 30f")
     for k in range(5, BITS):
-        um = 2 ** (k - 5) * 130
+        um = 2 ** (k - 5) * 90
         net.raw(f"* wire, {um} um through the array")
         net.raw(f"cwnc{k} ncommon{k} vss {um * 0.15:g}f")
         net.raw(f"cwpc{k} pcommon{k} vss {um * 0.15:g}f")

@@ -49,6 +49,9 @@ def read_reset_test(text):
     unknowns = count(text, "reset_unknowns")
     if samples == 0:
         raise BenchError("the reset test took no sample")
+    named = sum(1 for line in text.splitlines() if line.startswith("unknown after reset:"))
+    if named != unknowns:
+        raise BenchError(f"{named} outputs named unknown, but reset_unknowns = {unknowns}")
     return samples, unknowns
 
 

@@ -8,12 +8,13 @@ module rimcalamp_cal_bench;
 
     localparam realtime PERIOD = 50ns;
     // two synchroniser stages, eight waits, eleven decisions of four clocks
-    localparam int RESET_CYCLES = 54;
+    // and two more strobes of two clocks on each of the last two
+    localparam int RESET_CYCLES = 62;
     // and the recalibrate edge detector
-    localparam int RESTART_CYCLES = 55;
+    localparam int RESTART_CYCLES = 63;
     localparam int CYCLE_LIMIT = 64;
-    localparam int SEARCH_CYCLES = 52;
-    localparam int DECISIONS = 11;
+    localparam int SEARCH_CYCLES = 60;
+    localparam int STROBES = 15;
     localparam int FULL_SCALE = 1023;
     localparam int TIMEOUT = 200;
     localparam real LSB_UV = 2000.0;
@@ -21,6 +22,12 @@ module rimcalamp_cal_bench;
     // quiet enough that no decision 0.05 LSB from its threshold flips
     localparam int QUIET_NOISE_UV = 15;
     localparam int NOISY_NOISE_UV = 300;
+    // A fifth of an LSB, placed one sigma from a threshold of the last two
+    // bits: one strobe errs on 16% of such cases and the majority of three
+    // on 7%, so 256 cases tell them apart.
+    localparam int AVERAGED_NOISE_UV = 400;
+    localparam int AVERAGED_CASES = 256;
+    localparam int AVERAGED_WRONG_LIMIT = 28;
     localparam int LISTED = 40;
 
     logic        clk = 1'b0;
@@ -161,8 +168,8 @@ module rimcalamp_cal_bench;
             fail($sformatf("%0d cycles, over the limit of %0d", cycles, CYCLE_LIMIT));
         if (cycles != expected_cycles)
             fail($sformatf("%0d cycles, expected %0d", cycles, expected_cycles));
-        if (strobes != DECISIONS)
-            fail($sformatf("%0d strobes, expected %0d", strobes, DECISIONS));
+        if (strobes != STROBES)
+            fail($sformatf("%0d strobes, expected %0d", strobes, STROBES));
         if (cal !== 1'b0)
             fail("cal still high after done");
         if ({sign, magnitude} !== code)
@@ -296,6 +303,31 @@ module rimcalamp_cal_bench;
             level = $dist_uniform(seed, -1000000, 1000000) / 1000.0;
             begin_case($sformatf("noisy comparator, offset %.3f LSB", level));
             search_from_reset(level, NOISY_NOISE_UV);
+        end
+
+        // offsets one noise sigma from a threshold of bit 1 or bit 0, where
+        // the votes decide; codes are counted against the noiseless search
+        begin
+            int wrong;
+            wrong = 0;
+            for (int n = 0; n < AVERAGED_CASES; n++) begin
+                real         level;
+                prediction_t expected;
+                level = 4 * $dist_uniform(seed, 0, 254) + 1 + n % 3
+                        + (n % 2 ? 1.0 : -1.0) * AVERAGED_NOISE_UV / LSB_UV;
+                if (n % 4 >= 2)
+                    level = -level;
+                begin_case($sformatf("averaged decision, offset %.3f LSB", level));
+                search_from_reset(level, AVERAGED_NOISE_UV);
+                expected = reference(level, 0.0);
+                if (code !== expected.code)
+                    wrong++;
+            end
+            begin_case("majority of three at the last two bits");
+            $display("averaged_wrong = %0d of %0d", wrong, AVERAGED_CASES);
+            if (wrong > AVERAGED_WRONG_LIMIT)
+                fail($sformatf("%0d of %0d codes wrong, more than %0d", wrong, AVERAGED_CASES,
+                               AVERAGED_WRONG_LIMIT));
         end
 
         // reset in the wait, in the sign decision and among the magnitude bits

@@ -9,7 +9,8 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tb"))
 import logic_bench  # noqa: E402
 
 CASES = pathlib.Path(__file__).parent / "cases"
-SCRIPT = pathlib.Path(__file__).parent.parent / "tb" / "logic_bench.py"
+ROOT = pathlib.Path(__file__).parent.parent
+SCRIPT = ROOT / "tb" / "logic_bench.py"
 
 
 def read(name):
@@ -50,3 +51,31 @@ def test_run_folder_must_be_given():
     result = subprocess.run([sys.executable, str(SCRIPT)], env=environment, capture_output=True, text=True)
     assert result.returncode != 0
     assert "failures" not in result.stdout
+
+
+def test_reset_test_unknowns_counted_against_their_names():
+    text = read("logic_reset_test_unknowns.log").replace("reset_unknowns = 2", "reset_unknowns = 0")
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.read_reset_test(text)
+
+
+def test_unknowns_reach_the_printed_figure(tmp_path, monkeypatch, capsys):
+    logs = {"cal_bench": read("logic_bench_failing.log"), "cal_reset_test": read("logic_reset_test_unknowns.log")}
+    monkeypatch.setattr(logic_bench, "simulate", lambda folder, name, sources: logs[name])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert logic_bench.main() == 0
+    printed = capsys.readouterr().out.splitlines()
+    assert "reset_unknowns = 2" in printed
+    assert "failures = 3" in printed
+
+
+def test_reset_test_sees_an_unreset_register(tmp_path):
+    source = (ROOT / "rtl" / "rimcalamp_cal.sv").read_text()
+    reset_line = "            code       <= '0;\n"
+    assert source.count(reset_line) == 1
+    unreset = tmp_path / "unreset.sv"
+    unreset.write_text(source.replace(reset_line, ""))
+    log = logic_bench.simulate(tmp_path, "unreset", [unreset, logic_bench.MODEL, logic_bench.RESET_TEST])
+    samples, unknowns = logic_bench.read_reset_test(log)
+    assert samples > 0
+    assert unknowns == 11
