@@ -42,7 +42,7 @@ P_SWITCH = (14.4, 1.05, 2, 2)
 # size. All of them drive the line during calibration, and the holding
 # ones alone after it.
 ARRAY_FOLLOWERS = 18
-HOLDING_FOLLOWERS = 6
+HOLDING_FOLLOWERS = 9
 
 # model bins of the kit (um); a size on an edge picks either side
 W_EDGES = {"n": [0.42, 0.75, 1, 3, 5, 7, 15, 20, 1010],
