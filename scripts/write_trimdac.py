@@ -40,9 +40,16 @@ P_SWITCH = (14.4, 1.05, 2, 2)
 
 # Fingers of the array follower on each gate line, each a loop follower's
 # size. All of them drive the line during calibration, and the holding
-# ones alone after it.
+# ones alone after it. The line then settles where the holding fingers
+# put it, so a finger's mismatch moves the trim current; fingers of four
+# times the area read a sigma of 0.15 % of it at tt.
 ARRAY_FOLLOWERS = 18
 HOLDING_FOLLOWERS = 9
+# follower and diode fingers (W, L), n and p
+N_FOLLOWER = (12, 2.4)
+N_DIODE = (4, 4.4)
+P_FOLLOWER = (24, 2.4)
+P_DIODE = (4, 2.4)
 
 # model bins of the kit (um); a size on an edge picks either side
 W_EDGES = {"n": [0.42, 0.75, 1, 3, 5, 7, 15, 20, 1010],
@@ -209,20 +216,20 @@ def build():
     net.comment("loop follower and its diode loads, three copies, so that the pole")
     net.comment("of the quiet line's 146 units sits well above the loop's crossover")
     for i in range(3):
-        net.mos(f"mfnq_{i}", "vdda", "nfollow", "nquiet", "vss", "n", 6, 1.2)
-        net.mos(f"mdnq_{i}", "nquiet", "nquiet", "vss", "vss", "n", 2, 2.2)
+        net.mos(f"mfnq_{i}", "vdda", "nfollow", "nquiet", "vss", "n", *N_FOLLOWER)
+        net.mos(f"mdnq_{i}", "nquiet", "nquiet", "vss", "vss", "n", *N_DIODE)
     net.comment(f"array followers, {ARRAY_FOLLOWERS} fingers, about 80 uA at tt in calibration")
     net.comment("They pull the 70 pF line back after an overload of Z")
     net.comment("has pushed the cells into triode and kicked the line through Cgd.")
     net.comment(f"{HOLDING_FOLLOWERS} fingers hold the line after calibration")
-    net.mos("mfna", "vdda", "ndrive", "ngate", "vss", "n", 6 * HOLDING_FOLLOWERS, 1.2, HOLDING_FOLLOWERS, group=True)
-    net.mos("mdna", "ngate", "ngate", "vss", "vss", "n", 2 * HOLDING_FOLLOWERS, 2.2, HOLDING_FOLLOWERS, group=True)
+    net.mos("mfna", "vdda", "ndrive", "ngate", "vss", "n", N_FOLLOWER[0] * HOLDING_FOLLOWERS, N_FOLLOWER[1], HOLDING_FOLLOWERS, group=True)
+    net.mos("mdna", "ngate", "ngate", "vss", "vss", "n", N_DIODE[0] * HOLDING_FOLLOWERS, N_DIODE[1], HOLDING_FOLLOWERS, group=True)
     net.comment(f"{helpers} more during calibration and for a while after it")
     net.comment("Each helper and its diodes balance at their own node, so the joining")
     net.comment("switch carries only their mismatch current and leaves the line's")
     net.comment("level where it was.")
-    net.mos("mfnh", "vdda", "nhelpgate", "nhelp", "vss", "n", 6 * helpers, 1.2, helpers, group=True)
-    net.mos("mdnh", "nhelp", "nhelp", "vss", "vss", "n", 2 * helpers, 2.2, helpers, group=True)
+    net.mos("mfnh", "vdda", "nhelpgate", "nhelp", "vss", "n", N_FOLLOWER[0] * helpers, N_FOLLOWER[1], helpers, group=True)
+    net.mos("mdnh", "nhelp", "nhelp", "vss", "vss", "n", N_DIODE[0] * helpers, N_DIODE[1], helpers, group=True)
     net.comment("wide, as the helpers' recovery current passes it")
     net.mos("mnhj", "ngate", "nhelpon", "nhelp", "vss", "n", 14, 0.5)
     net.comment("The helpers' gates leave ndrive through a small switch and are then")
@@ -255,12 +262,12 @@ def build():
     net.mos("mcsn", "pdrive", "vcasn", "nsinkcommon", "vss", "n", *switch_shapes("n", REFERENCE_UNITS)[:2])
     net.mos("mcrp", "pdrive", "vcasp", "prefcommon", "vdda", "p", *switch_shapes("p", REFERENCE_UNITS)[:2])
     net.units("mrp", "prefcommon", "pquiet", "vdda", "vdda", "p", REFERENCE_UNITS)
-    net.mos("mfpq", "vss", "pfollow", "pquiet", "pquiet", "p", 12, 1.2)
-    net.mos("mdpq", "pquiet", "pquiet", "vdda", "vdda", "p", 2, 1.2)
-    net.mos("mfpa", "vss", "pdrive", "pgate", "pgate", "p", 12 * HOLDING_FOLLOWERS, 1.2, HOLDING_FOLLOWERS, group=True)
-    net.mos("mdpa", "pgate", "pgate", "vdda", "vdda", "p", 2 * HOLDING_FOLLOWERS, 1.2, HOLDING_FOLLOWERS, group=True)
-    net.mos("mfph", "vss", "phelpgate", "phelp", "phelp", "p", 12 * helpers, 1.2, helpers, group=True)
-    net.mos("mdph", "phelp", "phelp", "vdda", "vdda", "p", 2 * helpers, 1.2, helpers, group=True)
+    net.mos("mfpq", "vss", "pfollow", "pquiet", "pquiet", "p", *P_FOLLOWER)
+    net.mos("mdpq", "pquiet", "pquiet", "vdda", "vdda", "p", *P_DIODE)
+    net.mos("mfpa", "vss", "pdrive", "pgate", "pgate", "p", P_FOLLOWER[0] * HOLDING_FOLLOWERS, P_FOLLOWER[1], HOLDING_FOLLOWERS, group=True)
+    net.mos("mdpa", "pgate", "pgate", "vdda", "vdda", "p", P_DIODE[0] * HOLDING_FOLLOWERS, P_DIODE[1], HOLDING_FOLLOWERS, group=True)
+    net.mos("mfph", "vss", "phelpgate", "phelp", "phelp", "p", P_FOLLOWER[0] * helpers, P_FOLLOWER[1], helpers, group=True)
+    net.mos("mdph", "phelp", "phelp", "vdda", "vdda", "p", P_DIODE[0] * helpers, P_DIODE[1], helpers, group=True)
     net.mos("mphj", "pgate", "phelpon", "phelp", "vdda", "p", 36, 0.5, 3, group=True)
     net.mos("mphg", "pdrive", "phelpon", "phelpgate", "vdda", "p", 2.4, 0.5)
     net.mos("mpho", "phelpgate", "phelpon_b", "phelp", "vdda", "p", 0.6, 0.5)
