@@ -41,14 +41,16 @@ P_SWITCH = (14.4, 1.05, 2, 2)
 # Fingers of the array follower on each gate line, each a loop follower's
 # size. All of them drive the line during calibration, and the holding
 # ones alone after it. The line then settles where the holding fingers
-# put it, so a finger's mismatch moves the trim current; fingers of four
-# times the area read a sigma of 0.15 % of it at tt.
+# put it, so a finger's mismatch moves the trim current. The diodes are
+# long for matching. The followers keep 1.2 um: at 2.4 um their gate
+# capacitance coupled the lines' kicks into the reference loops, and out
+# drifted 0.8 mV across the idle window at fs_hot.
 ARRAY_FOLLOWERS = 18
 HOLDING_FOLLOWERS = 9
 # follower and diode fingers (W, L), n and p
-N_FOLLOWER = (12, 2.4)
+N_FOLLOWER = (6, 1.2)
 N_DIODE = (4, 4.4)
-P_FOLLOWER = (24, 2.4)
+P_FOLLOWER = (12, 1.2)
 P_DIODE = (4, 2.4)
 
 # model bins of the kit (um); a size on an edge picks either side
