@@ -14,7 +14,7 @@ xpcfoa icfoa icfoa vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9
 xpcomp icomp icomp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * code 512 sinking and Z held at mid supply, in use and then in
-* calibration, where the helper followers join the gate lines
+* calibration, where the helper followers' gates load the drive nodes
 vlow low 0 0
 vhigh high 0 {vdd}
 vz z 0 {vdd/2}

@@ -39,12 +39,13 @@ N_SWITCH = (14.4, 0.9, 2, 1)
 P_SWITCH = (14.4, 1.05, 2, 2)
 
 # Fingers of the array follower on each gate line, each a loop follower's
-# size. All of them drive the line during calibration, and the holding
-# ones alone after it. The line then settles where the holding fingers
-# put it, so a finger's mismatch moves the trim current. The diodes are
-# long for matching. The followers keep 1.2 um: at 2.4 um their gate
-# capacitance coupled the lines' kicks into the reference loops, and out
-# drifted 0.8 mV across the idle window at fs_hot.
+# size. The holding fingers drive the line during calibration and after it.
+# The helpers join them only while the line recovers from the end of
+# calibration, so that the line settles in use where calibration saw it,
+# whatever the fingers' mismatch. The diodes are long for matching. The
+# followers keep 1.2 um: at 2.4 um their gate capacitance coupled the
+# lines' kicks into the reference loops, and out drifted 0.8 mV across the
+# idle window at fs_hot.
 ARRAY_FOLLOWERS = 18
 HOLDING_FOLLOWERS = 9
 # follower and diode fingers (W, L), n and p
@@ -226,14 +227,14 @@ def build():
     net.comment(f"{HOLDING_FOLLOWERS} fingers hold the line after calibration")
     net.mos("mfna", "vdda", "ndrive", "ngate", "vss", "n", N_FOLLOWER[0] * HOLDING_FOLLOWERS, N_FOLLOWER[1], HOLDING_FOLLOWERS, group=True)
     net.mos("mdna", "ngate", "ngate", "vss", "vss", "n", N_DIODE[0] * HOLDING_FOLLOWERS, N_DIODE[1], HOLDING_FOLLOWERS, group=True)
-    net.comment(f"{helpers} more during calibration and for a while after it")
-    net.comment("Each helper and its diodes balance at their own node, so the joining")
-    net.comment("switch carries only their mismatch current and leaves the line's")
-    net.comment("level where it was.")
+    net.comment(f"{helpers} more for a while after calibration")
+    net.comment("The helpers run at their own node during calibration and join the line")
+    net.comment("when cal falls.")
     net.mos("mfnh", "vdda", "nhelpgate", "nhelp", "vss", "n", N_FOLLOWER[0] * helpers, N_FOLLOWER[1], helpers, group=True)
     net.mos("mdnh", "nhelp", "nhelp", "vss", "vss", "n", N_DIODE[0] * helpers, N_DIODE[1], helpers, group=True)
     net.comment("wide, as the helpers' recovery current passes it")
-    net.mos("mnhj", "ngate", "nhelpon", "nhelp", "vss", "n", 14, 0.5)
+    net.mos("mnhk", "ngate", "cal_b", "njoin", "vss", "n", 14, 0.5)
+    net.mos("mnhj", "njoin", "nhelpon", "nhelp", "vss", "n", 14, 0.5)
     net.comment("The helpers' gates leave ndrive through a small switch and are then")
     net.comment("pulled off. Cutting their drains instead put them in triode, and")
     net.comment("their channel charge kicked ndrive and every line by 16 mV.")
@@ -242,7 +243,7 @@ def build():
     net.mos("mnho", "nhelpgate", "nhelpon_b", "nhelp", "vss", "n", 0.6, 0.5)
     net.comment("When cal falls, the cells that leave the dump fall into triode and")
     net.comment("take channel charge from the line, about 0.1 V of it. The helpers")
-    net.comment("stay on while the line recovers, and leave as nhelpon ramps down")
+    net.comment("join while the line recovers, and leave as nhelpon ramps down")
     net.comment("over about 0.3 us: their gates first, then the join, then the pull-off.")
     net.comment("The ramp runs through long devices off cal_b. Units on the quiet")
     net.comment("line fell into triode at its end and kicked the reference loop.")
@@ -270,7 +271,8 @@ def build():
     net.mos("mdpa", "pgate", "pgate", "vdda", "vdda", "p", P_DIODE[0] * HOLDING_FOLLOWERS, P_DIODE[1], HOLDING_FOLLOWERS, group=True)
     net.mos("mfph", "vss", "phelpgate", "phelp", "phelp", "p", P_FOLLOWER[0] * helpers, P_FOLLOWER[1], helpers, group=True)
     net.mos("mdph", "phelp", "phelp", "vdda", "vdda", "p", P_DIODE[0] * helpers, P_DIODE[1], helpers, group=True)
-    net.mos("mphj", "pgate", "phelpon", "phelp", "vdda", "p", 36, 0.5, 3, group=True)
+    net.mos("mphk", "pgate", "cal", "pjoin", "vdda", "p", 36, 0.5, 3, group=True)
+    net.mos("mphj", "pjoin", "phelpon", "phelp", "vdda", "p", 36, 0.5, 3, group=True)
     net.mos("mphg", "pdrive", "phelpon", "phelpgate", "vdda", "p", 2.4, 0.5)
     net.mos("mpho", "phelpgate", "phelpon_b", "phelp", "vdda", "p", 0.6, 0.5)
     net.comment("phelpon ramps up after calibration, as nhelpon ramps down")
