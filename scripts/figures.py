@@ -180,7 +180,7 @@ def read_named(path):
 # Only these may go undefined, and only together below UNDEFINED_LIMIT.
 OFF_SIGNAL_PATH = re.compile(
     r"\.(xcomparator|xdown|xup_\w+|xbuffer_\w+)\."
-    r"|\.xdac\.(xinner\.)?(xg[np]([sd]\d+|h)_n[ab]|xd[np][dz]\d+_n|xd[np]h_n|xmdoff)\."
+    r"|\.xdac\.(xinner\.)?(xg[np]([sd]\d+|h)_n[ab]|xd[np][dz]\d+_n|xd[np]h_n|xmdoff|xmnh[ko]|xmnrd_\d|xmpin)\."
 )
 
 # A share of 1e-3 of the output noise power moves en_nv by 0.05 %, far below
