@@ -403,3 +403,42 @@ the line took 11 us to recover. A 1.3 um PMOS on calh_b beside it takes the
 opposite charge and leaves 8 uV at tt and at most 22 uV over the corners.
 These figures come from hand runs of the bias deck outside signoff, with
 calh stepped low at 4 us.
+
+Gate-line kick at the end of calibration
+----------------------------------------
+
+With most of the DAC's array followers powered down after calibration, the
+cells that leave the dump when cal falls go into triode and take channel
+charge from the gate lines. ngate dropped 104 mV and pgate rose 100 mV, and
+with four followers left the line came back within 1 mV only at 7.7 us, so
+the idle drift read 7.2 mV. Helper followers now join the lines for the
+recovery after cal falls, and then leave.
+
+Helper followers cut at their drains
+------------------------------------
+
+The first helpers were switched off at their drains. They went into triode
+and their channel charge kicked ndrive, so nquiet dipped 16 mV and the idle
+drift read 6.8 mV. A pull-off to vss then reopened the gate switch. The
+helper gates now leave ndrive through a small switch and are pulled to their
+own source, and their ramps use long devices rather than units of the quiet
+line. Both changes were made at once, so their shares are not known apart.
+
+Helper join switch too small
+----------------------------
+
+At 2/0.5 um the switch that joins the helpers to the line limited their
+recovery current. ngate was still 7.7 mV low at 7.25 us and the idle drift
+read 412 uV. At 14/0.5 um the drift is 23 uV.
+
+Helper mismatch leaving with the helpers
+----------------------------------------
+
+When the helpers drove the line during calibration as well, the trim
+current shifted by 0.41% sigma (six holding followers) or 0.29% (nine) when
+they left, and sf_cold samples reached 2.71 mV of calibrated offset.
+Followers of four times the area halved the shift, but their gate
+capacitance coupled the kicks into the reference loops (799 uV of idle
+drift at fs_hot). The helpers now join only after calibration, so the line
+in use sits where the search saw it, and the sf_cold samples read 0.05 to
+0.26 mV.
