@@ -7,7 +7,7 @@ CORNERS := tt,ss_cold,ss_hot,ff_hot,sf_cold,fs_hot
 CROSSINGS := ss_cold,cross_ff_hot_4v5,cross_ss_cold_rc_low,cross_ff_hot_rc_high
 JOBS ?= 4
 
-.PHONY: all rtl typical test unit signoff clean headroom crossings
+.PHONY: all rtl typical test unit signoff clean headroom crossings core-thd
 
 all: typical
 
@@ -57,6 +57,11 @@ signoff: rtl layout
 headroom: rtl
 	mkdir -p build/records
 	signoff sim $(RECORDS) headroom dac_headroom --corner $(CORNERS) --at vdd=4.5 --schematic --samples 0 -j $(JOBS) --out build/records/headroom > build/records/headroom.log 2>&1; status=$$?; cat build/records/headroom.log; exit $$status
+
+# the core alone at 4.5 V: THD and the X pair's and Z mirrors' drain headroom
+core-thd:
+	mkdir -p build/records
+	signoff sim records/rimcalamp_core_records.toml core_thd --corner $(CORNERS) --at vdd=4.5 --schematic --samples 0 -j $(JOBS) --out build/records/core_thd > build/records/core_thd.log 2>&1; status=$$?; cat build/records/core_thd.log; exit $$status
 
 crossings: rtl
 	mkdir -p build/records
