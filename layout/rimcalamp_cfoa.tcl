@@ -3,38 +3,70 @@
 
 # name, type, total width, length, fingers drawn, drain gate source body
 set devices {
-    xmpb   p  20   2  4   ibias ibias vdda vdda
-    xmpr   p  20   2  4   nb    ibias vdda vdda
-    xmpr2  p  20   2  4   nd    ibias vdda vdda
-    xmpcs  p  20   2  4   nc    ibias vdda vdda
-    xmp1s  p  100  2  20  a     ibias vdda vdda
-    xmp6s  p  100  2  20  c     ibias vdda vdda
-    xmpcr  p  2.4  2  1   pc    pc    vdda vdda
-    xmp3   p  300  1  16  pm    pm    vdda vdda
-    xmp4   p  300  1  16  pmc   pm    vdda vdda
-    xmp5   p  300  1  16  z     pc    pmc  vdda
-    xmp1   p  80   1  4   vss   y     a    a
-    xmp2   p  300  1  16  nm    b     x    x
+    xmpb   p  40   4  8   ibias ibias vdda vdda
+    xmpr   p  40   4  8   nr    ibias vdda vdda
+    xmpr2  p  40   4  8   ndr   ibias vdda vdda
+    xmpcs  p  20   4  4   nc    ibias vdda vdda
+    xmnts  p  20   4  4   nt    ibias vdda vdda
+    xmn1t  p  100  4  20  bs    ibias vdda vdda
+    xmp1s  p  200  4  40  as    ibias vdda vdda
+    xmppo  p  20   2  4   po    po    vdda vdda
+    xmp6s  p  100  2  20  c     po    vdda vdda
+    xmpcr  p  1.2  2  1   pc    pc    vdda vdda
+    xmptr  p  0.9  1  1   pt    pt    vdda vdda
+    xmp3   p  300  1  16  ps3   pg    vdda vdda
+    xmp4   p  300  1  16  ps4   pg    vdda vdda
+    xmp3c  p  300  1  16  pg    pc    ps3  vdda
+    xmp5   p  300  1  16  z     pc    ps4  vdda
+    xmp1sc p  100  1  4   a     pt    as   vdda
+    xmn1tc p  50   1  2   b2    pt    bs   vdda
+    xmp2   p  300  1  20  ng    a2    x    x
+    xmp1d2 p  30   1  2   a2    a2    a1   a1
+    xmp1   p  120  2  4   pk    y     a    a
+    xmp1d1 p  120  2  4   a1    a1    a    a
+    xmp1c  p  90   1  4   vss   b     pk   pk
     xmp6   p  120  1  6   vss   z     c    c
     xmp7   p  600  1  32  vss   d     out  out
-    xmnb   n  16   4  4   nb    nb    vss  vss
-    xmn1s  n  80   4  20  b     nb    vss  vss
+    xcpb   p  40   10 2   vdda  ibias vdda vdda
+    xcpo   p  40   10 2   vdda  po    vdda vdda
+    xcpc   p  40   10 2   vdda  pc    vdda vdda
+    xcpt   p  40   10 2   vdda  pt    vdda vdda
+    xmnb   n  16   4  8   nb    nb    vss  vss
+    xmn1s  n  80   4  40  bk    nb    vss  vss
+    xmp1k  n  40   4  20  ak    nb    vss  vss
+    xmncs  n  8    4  4   pc    nb    vss  vss
+    xmpts  n  8    4  4   pt    nb    vss  vss
     xmnd   n  32   2  4   nd    nd    vss  vss
-    xmncs  n  32   2  4   pc    nd    vss  vss
     xmn6s  n  160  2  20  d     nd    vss  vss
-    xmncr  n  0.8  2  1   nc    nc    vss  vss
-    xmn3   n  100  1  8   nm    nm    vss  vss
-    xmn4   n  100  1  8   nmc   nm    vss  vss
-    xmn5   n  100  1  8   z     nc    nmc  vss
-    xmn1   n  30   2  2   vdda  y     b    b
-    xmn2   n  75   1  4   pm    a     x    x
+    xmnpo  n  32   2  4   po    nd    vss  vss
+    xmnbh  n  16   4  2   nr    nr    nb   vss
+    xmndh  n  32   2  2   ndr   ndr   nd   vss
+    xmncr  n  0.6  2  1   nc    nc    vss  vss
+    xmntr  n  0.5  1  1   nt    nt    vss  vss
+    xmn3   n  100  1  8   ns3   ng    vss  vss
+    xmn4   n  100  1  8   ns4   ng    vss  vss
+    xmn3c  n  100  1  8   ng    nc    ns3  vss
+    xmn5   n  100  1  8   z     nc    ns4  vss
+    xmn1sc n  50   1  2   b     nt    bk   vss
+    xmp1kc n  25   1  2   a2    nt    ak   vss
+    xmn2   n  75   1  20  pg    b2    x    x
+    xmn1d2 n  7.5  1  2   b2    b2    b1   b1
+    xmn1   n  45   2  4   nk    y     b    b
+    xmn1d1 n  45   2  4   b1    b1    b    b
+    xmn1c  n  30   1  2   vdda  a     nk   nk
     xmn6   n  20   1  2   vdda  z     d    d
     xmn7   n  100  1  8   vdda  c     out  out
+    xcnb   n  40   10 2   vss   nb    vss  vss
+    xcnd   n  40   10 2   vss   nd    vss  vss
+    xcnc   n  40   10 2   vss   nc    vss  vss
+    xcnt   n  40   10 2   vss   nt    vss  vss
 }
 
 # name, width, length, top plate, bottom plate
 set caps {
-    xcz  10  10  z  vss
+    xcz   12  12  z   vss
+    xbpa  16  16  a   a2
+    xbpb  16  16  b2  b
 }
 
 # Rows from the top of each column, each a list of segments in their own
@@ -42,32 +74,45 @@ set caps {
 # outside, and a shorted dummy finger at each end; a plain one is the device
 # as the kit draws it. In a dnw row each segment has its own p-well over deep
 # n-well. Rows in reverse order below put a group in common centroid, and
-# centre rows are centred in their column. The sinks of length 2 and of
-# length 4 take a pair of rows each, as a cc segment has one finger length.
-set ibias_row {xmp1s xmp6s xmp1s xmpb xmp6s xmpr xmp1s xmp6s xmpr2 xmp1s xmpcs xmp6s xmp1s xmp6s}
-set long_sinks {xmn1s xmn1s xmn1s xmnb xmn1s xmn1s}
-set short_sinks {xmn6s xmn6s xmnd xmn6s xmncs xmn6s xmn6s}
-set xpair {xmp2 xmp2 xmp2 xmp2}
+# centre rows are centred in their column. Flush rows of the left column end
+# at the channel, which keeps their tracks short. Each current-source group
+# of one gate line, length and well takes a pair of rows, and each pair of a
+# chain (xmn1d2 with xmn2, xmp1d2 with xmp2) sits in wells of common centroid.
+set ibias_row {xmp1s xmn1t xmp1s xmpb xmp1s xmpr xmn1t xmp1s xmpr2 xmpcs xmp1s xmn1t \
+    xmp1s xmnts xmpr2 xmp1s xmpr xmn1t xmp1s xmpb xmp1s xmn1t xmp1s}
+set po_row {xmp6s xmp6s xmppo xmp6s xmp6s xmp6s}
+set nb_row {xmn1s xmp1k xmn1s xmnb xmn1s xmp1k xmn1s xmncs xmn1s xmp1k \
+    xmn1s xmpts xmn1s xmp1k xmn1s xmnb xmn1s xmp1k xmn1s}
+set nd_row {xmn6s xmn6s xmnd xmn6s xmnpo xmn6s xmn6s}
+set xpair {xmp2 xmp2 xmp2 xmp2 xmp2}
+set npair {xmn2 xmn2 xmn2 xmn2 xmn2}
 set opair {xmp7 xmp7 xmp7 xmp7 xmp7 xmp7 xmp7 xmp7}
 set pmirror {xmp3 xmp4 xmp4 xmp3}
 set nmirror {xmn3 xmn4 xmn4 xmn3}
 set rows [list \
+    left flush [list [list cc $xpair] {cc xmp1d2} [list cc $xpair] {cc {xmp1 xmp1d1 xmp1d1 xmp1}} {cc {xmp1c xmp1c}}] \
+    left flush [list [list cc [concat $pmirror $pmirror $pmirror $pmirror]]] \
+    left flush {{plain xmp3c} {plain xmp5}} \
+    left flush [list [list cc $opair] {cc {xmp6 xmp6 xmp6}} [list cc $opair]] \
+    left flush [list [list cc $po_row] {plain xmpcr} {plain xmptr} [list cc [lreverse $po_row]] {plain xmp1sc} {plain xmn1tc}] \
     left {} [list [list cc $ibias_row]] \
     left {} [list [list cc [lreverse $ibias_row]]] \
-    left {} [list [list cc [concat $pmirror $pmirror $pmirror $pmirror]] {plain xmp5} {plain xmpcr}] \
-    left {} [list [list cc $xpair] {cc {xmp1 xmp1}} [list cc $xpair]] \
-    left {} [list [list cc $opair] {cc {xmp6 xmp6 xmp6}} [list cc $opair]] \
-    right dnw {{cc xmn2} {cc xmn1} {cc xmn2} {cc {xmn7 xmn7}} {cc xmn6} {cc {xmn7 xmn7}}} \
-    right {} [list [list cc [concat $nmirror $nmirror]] {plain xmn5} {plain xmncr} {mim xcz}] \
-    right centre [list [list cc $short_sinks]] \
-    right centre [list [list cc [lreverse $short_sinks]]] \
-    right centre [list [list cc $long_sinks]] \
-    right centre [list [list cc [lreverse $long_sinks]]] \
+    left flush {{plain xcpb} {plain xcpo} {plain xcpc} {plain xcpt}} \
+    right dnw [list [list cc $npair] {cc xmn1d2} [list cc $npair] {cc {xmn1 xmn1d1 xmn1d1 xmn1}} {cc xmn1c}] \
+    right dnw {{cc {xmn7 xmn7}} {cc xmn6} {cc {xmn7 xmn7}}} \
+    right {} [list [list cc [concat $nmirror $nmirror]] {plain xmn3c} {plain xmn5} {mim xcz}] \
+    right {} {{plain xmn1sc} {plain xmp1kc} {mim xbpa}} \
+    right {} {{plain xmnbh} {plain xmndh} {plain xmncr} {plain xmntr} {mim xbpb}} \
+    right centre [list [list cc $nd_row]] \
+    right centre [list [list cc [lreverse $nd_row]]] \
+    right centre [list [list cc $nb_row]] \
+    right centre [list [list cc [lreverse $nb_row]]] \
+    right {} {{plain xcnb} {plain xcnd} {plain xcnc} {plain xcnt}} \
 ]
 
 set ports {y x out z ibias vdda vss}
 set rails {vdda vss}
-# the last spines in the channel, vss next to the cap's column
+# the last spines in the channel, vss next to the right column
 set last_spines {ibias y x z out vdda vss}
 
 set track 0.5
@@ -230,6 +275,7 @@ proc draw_row {index x y} {
     set gap [expr {$flags eq "dnw" ? $dnw_segment_space : $segment_space}]
     if {$flags eq "dnw"} { set x [expr {$x + $dnw_margin + 0.37}] }
     if {$flags eq "centre"} { set x [expr {$x + ($column_width($column) - $row_width($index)) / 2.0}] }
+    if {$flags eq "flush"} { set x [expr {$x + $column_width($column) - $row_width($index)}] }
 
     set y [expr {$y - $row_space}]
     foreach net $gate_nets {
@@ -392,17 +438,28 @@ foreach net [array names tracks] {
     }
 }
 
-# each cap's bottom plate to its spine on metal 3, top plate on metal 4
+# Each cap's plates to their spines on metal 4, the bottom plate through a
+# via from its own metal 3, so that neither crosses another spine on metal 3.
 foreach name [array names cap_at] {
     lassign $cap($name) w l top bottom
     lassign $cap_at($name) cx cy
+    set edge [expr {$cx - $w / 2.0}]
     lassign $spine_x($bottom) sx0 sx1
-    rect m3 $sx0 [expr {$cy - 3.0}] [expr {$cx - $w / 2.0 - 0.9}] [expr {$cy - 1.0}]
+    rect m3 [expr {$edge - 3.0}] [expr {$cy - 3.0}] [expr {$edge - 0.9}] [expr {$cy - 1.0}]
+    rect via3 [expr {$edge - 2.9}] [expr {$cy - 2.9}] [expr {$edge - 1.9}] [expr {$cy - 1.1}]
+    rect m4 $sx0 [expr {$cy - 3.0}] [expr {$edge - 1.8}] [expr {$cy - 1.0}]
+    rect via3 [expr {$sx0 + 0.1}] [expr {$cy - 2.9}] [expr {$sx1 - 0.1}] [expr {$cy - 1.1}]
     lappend spine_y($bottom) [expr {$cy - 3.0}] [expr {$cy - 1.0}]
     lassign $spine_x($top) sx0 sx1
-    rect m4 $sx0 [expr {$cy + 1.0}] [expr {$cx - $w / 2.0}] [expr {$cy + 3.0}]
+    rect m4 $sx0 [expr {$cy + 1.0}] $edge [expr {$cy + 3.0}]
     rect via3 [expr {$sx0 + 0.1}] [expr {$cy + 1.1}] [expr {$sx1 - 0.1}] [expr {$cy + 2.9}]
     lappend spine_y($top) [expr {$cy + 1.0}] [expr {$cy + 3.0}]
+}
+
+# Port spines reach 1.5 um past their last track, so that the label sits on
+# the spine alone.
+foreach net $ports {
+    lappend spine_y($net) [expr {[tcl::mathfunc::max {*}$spine_y($net)] + 1.5}]
 }
 
 foreach net $spines {
