@@ -442,3 +442,68 @@ capacitance coupled the kicks into the reference loops (799 uV of idle
 drift at fs_hot). The helpers now join only after calibration, so the line
 in use sits where the search saw it, and the sf_cold samples read 0.05 to
 0.26 mV.
+
+Diamond offset of a PMOS less an NMOS gate-source voltage
+---------------------------------------------------------
+
+The first core's input diamond set X from a PMOS follower and an NMOS X pair
+device on one side and the opposite types on the other, at unequal lengths
+and densities. On the core bench with the bench's bias and the trim at zero
+its offset read -122 mV at fs_hot to +315 mV at sf_cold, and +90 mV at tt.
+The skew between PMOS and NMOS thresholds gave about +-150 mV, the
+temperature about 1.1 mV/K, and the Z mirrors' unequal drain voltages put
+25 uA into X, about -15 mV at the input. The second core builds each side of
+the diamond from one device type (a follower and two diodes into the X pair
+device), so that every device pairs with one of equal length, density and
+finger width, and cascodes both sides of each Z mirror. Its offset on the
+core bench is -0.9 to +11 mV, with under 1 uA in X.
+
+Drain leakage of the thick PMOS at the slow corners
+---------------------------------------------------
+
+The first chain design still read -30 to -106 mV, worst at the ss corners.
+The gate-line reference xmpr, with its gate 1.9 V above its drain, passed
+23.9 uA at its terminal against 21.1 uA in its channel (gate-induced drain
+leakage), so the chains' sinks ran 21% high, and the PMOS follower with its
+drain at vss lost current the same way. Each NMOS diode of a gate line now
+has a second diode on top, and the followers' drains are bootstrapped one
+gate-source voltage from the opposite chain, so that no PMOS of the input
+side has its drain far under its gate.
+
+Gain lost to Miller coupling on the bias lines
+----------------------------------------------
+
+With the output diamond's sources on the input side's gate line, their
+drain-gate capacitance from node c, which swings with out, took 3.3% off the
+followers' gain at 10 MHz. The output sources have their own line, po. With
+the chains' sources uncascoded the chain's gain at 10 MHz was 0.965 against
+0.993 with ideal sources, and the schematic's gain fell 0.28 dB by 10 MHz.
+Cascoded sources bring that to 0.03 dB.
+
+Chain cascodes out of saturation at the hot corners
+---------------------------------------------------
+
+The chains' source cascodes first took their gates from the Z mirrors'
+cascode reference pc. Where the bias runs 1.7 times its tt value they left
+saturation by 0.06 to 0.39 V, and THD at ff_hot read -60.7 dBc. They now have
+their own reference lines, pt and nt, at about 0.1 V over the sources'
+saturation voltage at ff_hot, and ff_hot reads -68.6 dBc.
+
+Phase margin lost to the diodes at the X pair's gates
+-----------------------------------------------------
+
+The two diodes of each chain put about 6 kOhm at the X pair's gates, and
+the phase margin read 52 to 56 degrees on the schematic. A 0.5 pF MIM across
+each diode pair and a 12 um square MIM at Z bring it to 60 to 64 degrees on
+the schematic.
+
+Layout slips of the second core
+-------------------------------
+
+The port spine of y ended at its top track and the label's box hung past
+it, so LVS split the port. Port spines now run 1.5 um past their last track.
+Two MIMs placed in one row had the second one's straps across the first, so
+each MIM now has its own row. The schematic first gave the chain diodes
+other finger widths than the layout, and the extracted offset read 8 to
+10 mV above the schematic's. The schematic now takes its finger counts from
+the layout, with each chain pair at equal finger width.
