@@ -21,8 +21,8 @@ rload out vref 10k
 
 .control
 * 0.13 V at the input puts out at about 0.52 V from vref, the peak of a 1 Vpp sine.
-set core_nmos = ( xmnb xmnd xmncs xmncr xmn1 xmn1s xmn2 xmn3 xmn4 xmn5 xmn6 xmn6s xmn7 )
-set core_pmos = ( xmpb xmpr xmpr2 xmpcr xmpcs xmp1s xmp1 xmp2 xmp3 xmp4 xmp5 xmp6s xmp6 xmp7 )
+set core_nmos = ( xmnbh xmnb xmndh xmnd xmnpo xmncs xmncr xmpts xmntr xmn1d2 xmn1d1 xmn1 xmn1c xmn1s xmn1sc xmp1k xmp1kc xmn2 xmn3 xmn3c xmn4 xmn5 xmn6 xmn6s xmn7 )
+set core_pmos = ( xmpb xmpr xmpr2 xmppo xmpcr xmpcs xmptr xmnts xmn1t xmn1tc xmp1s xmp1sc xmp1 xmp1c xmp1d1 xmp1d2 xmp2 xmp3 xmp3c xmp4 xmp5 xmp6s xmp6 xmp7 )
 * One cell of each DAC bit. Cells of bits that are off print a margin too,
 * so each prints its current beside it.
 set dac_nmos = ( xcsn9_0 xcsn8_0 xcsn7_0 xcsn6_0 xcsn5_0 xcsn4_0 xcsn3_0 xcsn2_0 xcsn1_0 xcsn0_0 xcsnh_0 xsnz9_0 xsnz8_0 xsnz7_0 xsnz6_0 xsnz5_0 xsnz4_0 xsnz3_0 xsnz2_0 xsnz1_0 xsnz0_0 xsnh )
