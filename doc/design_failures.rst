@@ -507,3 +507,87 @@ each MIM now has its own row. The schematic first gave the chain diodes
 other finger widths than the layout, and the extracted offset read 8 to
 10 mV above the schematic's. The schematic now takes its finger counts from
 the layout, with each chain pair at equal finger width.
+
+Closed-loop gain under 3.92 at fs_hot
+-------------------------------------
+
+With Rf and Rg now equal units in an exact ratio of 3, the gain no longer
+borrows from a shorter Rg, and the whole loss of the core shows. At fs_hot
+the gain bench reads 3.918. A DC sweep of Y at fs_hot on the schematic puts
+1.5% of the loss in the X pair, whose drains sit at fixed mirror nodes while
+x swings (gds/gm of 0.012 for xmn2 and 0.016 for xmp2 at 1.1 V), and about
+0.5% in the loop gain, limited by the PMOS side of the Z mirror (about
+0.9 MOhm against 2.9 MOhm on the NMOS side). The chains themselves pass Y at
+0.999. Three attempts were made, each on the schematic at fs_hot (gain) and
+ss_hot (bandwidth, phase margin and flatness) and then dropped.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Gain
+     - Bandwidth (MHz)
+     - Phase margin (deg)
+     - Flat to 0.1 dB (MHz)
+   * - The second core as it stands
+     - 3.918
+     - 87.5
+     - 64.0
+     - 18.0
+   * - X pair 150/2 and 900/3 with Z mirror inputs 600/2
+     - 3.962
+     - 69.1
+     - 43.5
+     - 6.4
+   * - X pair 150/2 and 900/3 alone
+     - 3.954
+     - 67.0
+     - 55.1
+     - 8.9
+   * - Z mirror inputs 600/2 alone
+     - 3.925
+     - 88.2
+     - 54.1
+     - 15.9
+   * - X pair 150/2 and 600/1 with Z mirror inputs 600/2
+     - 3.949
+     - 79.0
+     - 52.5
+     - 11.3
+   * - X pair cascodes gated from a ladder on each chain
+     - 3.955
+     - 86.0
+     - 57.9
+     - 36.9
+
+The longer X pairs buy gm/gds with gate capacitance that the bandwidth and
+phase margin cannot spare. The cascodes were first gated from chain nodes
+shifted by resistors in the chains' source path, which took the sources'
+headroom (alpha 0.956 at 4.5 V), then from triode devices gated at vss,
+whose resistance moved with Y so that the cascode gates followed at only
+0.80. The final ladder gates each triode device from the other follower's
+source. It was drawn and passed drc, lvs and pex, and on the extracted core
+its gain read 3.955 to 3.978 at the six corners. But its ladder levels are
+80 kOhm nodes, and with about 0.1 pF of extracted capacitance to ground
+against the 0.5 pF bypass they fell 1.4 to 2.0 dB by 10 MHz. The extracted
+core then read 59.3 MHz at ss_hot, 2.9 to 4.5 MHz of flat band, 50.3 to
+54.1 degrees of phase margin and -57.2 dBc of THD at ff_hot, with an
+untrimmed offset of 20 to 93 mV at out. It was not taken. The rows
+gain_skewed and gain_spread stay open, with the best figures of the landed
+core.
+
+Gain droop on the extracted core
+--------------------------------
+
+On the schematic the closed-loop gain stays within 0.1 dB up to 18 MHz at
+ss_hot, and on the extracted core only up to 6.2 MHz. At ss_hot and 10 MHz
+out falls 0.166 dB on the extracted core against 0.037 dB on the schematic.
+Y follows the input pin within 0.006 dB, and cz and rz read the same in both
+runs, so neither the source and switch nor the Z node's capacitance is the
+cause. X against Y in closed loop falls 0.241 dB (0.063 on the schematic),
+and the extracted loop gain is already 1.8 dB lower at 2 MHz, which places
+the loss in the current path from X to Z below 2 MHz, most likely a
+pole-zero doublet at the X pair's gates or in the mirrors. The doublet's node
+has not been found. The three attempts of the section above moved the flat
+band between 2.9 and 36.9 MHz on the schematic and none held it on the
+extracted core, so the row gain_flatness stays open.
