@@ -588,6 +588,6 @@ cause. X against Y in closed loop falls 0.241 dB (0.063 on the schematic),
 and the extracted loop gain is already 1.8 dB lower at 2 MHz, which places
 the loss in the current path from X to Z below 2 MHz, most likely a
 pole-zero doublet at the X pair's gates or in the mirrors. The doublet's node
-has not been found. The three attempts of the section above moved the flat
-band between 2.9 and 36.9 MHz on the schematic and none held it on the
-extracted core, so the row gain_flatness stays open.
+has not been found. The attempts of the section above moved the flat band
+between 6.4 and 36.9 MHz on the schematic, and the one that was drawn read
+2.9 to 4.5 MHz on the extracted core, so the row gain_flatness stays open.
