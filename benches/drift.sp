@@ -22,6 +22,8 @@ btemperature temperature 0 v=temper
 .include $ROOT/cells/rimcalamp_analog.spice
 .include $ROOT/benches/trim_search.inc
 
+.options klu
+
 .control
 * input-referred offset, out against vref over the gain of 4
 let offset_uv = 250e3*(v(out) - v(vref))

@@ -19,11 +19,18 @@ rload out vref 10k
 .include $ROOT/cells/rimcalamp_analog.spice
 .include $ROOT/benches/trim_sources.inc
 
+.options klu
+
 .control
 set noaskquit
 
+* The code's sources are altered in place, since alterparam would need a
+* reset that parses the whole circuit again at every step.
+
 * code zero, Y shorted to vref
 op
+let logic_level = v(vccd)
+set logic_level = "$&logic_level"
 let out_zero = v(out) - v(vref)
 set out_zero = "$&out_zero"
 set trim_sign = 0
@@ -32,11 +39,11 @@ if out_zero > 0
 end
 
 * full scale of that sign
-alterparam signbit = $trim_sign
+let level = $trim_sign*$logic_level
+alter vsign dc = $&level
 foreach k 9 8 7 6 5 4 3 2 1 0
-  alterparam b$k = 1
+  alter vb$k dc = $logic_level
 end
-reset
 op
 let out_full = v(out) - v(vref)
 set out_full = "$&out_full"
@@ -48,10 +55,9 @@ foreach weight 512 256 128 64 32 16 8 4 2 1
   let trial = $trim_code + $weight
   set trial = "$&trial"
   foreach k 9 8 7 6 5 4 3 2 1 0
-    let bit_value = floor($trial / 2^$k) - 2*floor($trial / 2^($k + 1))
-    alterparam b$k = $&bit_value
+    let level = (floor($trial / 2^$k) - 2*floor($trial / 2^($k + 1)))*$logic_level
+    alter vb$k dc = $&level
   end
-  reset
   op
   let residual = (v(out) - v(vref))*(2*$trim_sign - 1)
   if residual > 0
@@ -61,20 +67,18 @@ end
 let code_low = max(min($trim_code - 32, 959), 0)
 set code_low = "$&code_low"
 foreach k 9 8 7 6 5 4 3 2 1 0
-  let bit_value = floor($code_low / 2^$k) - 2*floor($code_low / 2^($k + 1))
-  alterparam b$k = $&bit_value
+  let level = (floor($code_low / 2^$k) - 2*floor($code_low / 2^($k + 1)))*$logic_level
+  alter vb$k dc = $&level
 end
-reset
 op
 let out_low = v(out) - v(vref)
 set out_low = "$&out_low"
 let code_high = $code_low + 64
 set code_high = "$&code_high"
 foreach k 9 8 7 6 5 4 3 2 1 0
-  let bit_value = floor($code_high / 2^$k) - 2*floor($code_high / 2^($k + 1))
-  alterparam b$k = $&bit_value
+  let level = (floor($code_high / 2^$k) - 2*floor($code_high / 2^($k + 1)))*$logic_level
+  alter vb$k dc = $&level
 end
-reset
 op
 let out_high = v(out) - v(vref)
 set out_high = "$&out_high"
