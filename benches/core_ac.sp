@@ -16,13 +16,13 @@ ribias ibias 0 10meg
 xcore y x out z ibias vdda 0 rimcalamp_cfoa
 
 * feedback network, kit resistors as in rimcalamp_feedback
-xrf out x 0 sky130_fd_pr__res_high_po w=1.41 l=10.6
-xrg1 x vref 0 sky130_fd_pr__res_high_po w=1.41 l=10.31
-xrg2 x vref 0 sky130_fd_pr__res_high_po w=1.41 l=10.31
-xrg3 x vref 0 sky130_fd_pr__res_high_po w=1.41 l=10.31
+xrf out x 0 sky130_fd_pr__res_high_po w=5.73 l=46.8
+xrg1 x vref 0 sky130_fd_pr__res_high_po w=5.73 l=46.8
+xrg2 x vref 0 sky130_fd_pr__res_high_po w=5.73 l=46.8
+xrg3 x vref 0 sky130_fd_pr__res_high_po w=5.73 l=46.8
 * its wire
-cwout out 0 6f
-cwx x 0 8f
+cwout out 0 8f
+cwx x 0 11f
 
 * load
 cload out 0 2p
