@@ -8,10 +8,11 @@ rimcalamp drives the ADC of an image sensor's column readout. It amplifies
 by 4 V/V with at least 50 MHz of closed-loop bandwidth into 2 pF and
 10 kOhm, from one 4.5 to 5.5 V supply over -40 to 85 C, in SKY130 with the
 5 V g5v0d10v5 devices. At power-up it opens its input and ties the
-amplifier's input to the reference, and a successive-approximation search on the 1.8 V rail sets a sign and
-10-bit current trim at the Z node until the output sits on the reference.
-The search takes 54 clock cycles of the 20 MHz clock after reset release,
-and it can be run again at any time without a power cycle.
+amplifier's input to the reference, and a successive-approximation search
+on the 1.8 V rail sets a sign and 10-bit current trim at the Z node until
+the output sits on the reference. The search takes 62 cycles of the 20 MHz
+clock after reset release, 3.1 us, and it can be run again at any time
+without a power cycle, for instance in a row or frame blanking interval.
 
 Block diagram
 -------------
@@ -32,15 +33,25 @@ Block diagram
                                    |
      level shifters (5 V and 1.8 V) <-> rimcalamp_cal (clk, rst_n,
                                recalibrate, done, code, full_scale)
-       bias: beta multiplier with start-up, feeding every analog block
+       bias: beta multiplier with start-up, feeding every analog block,
+             and an RC filter ahead of the core's and the DAC's mirrors
 
-The input diamond carries Y to X. Its output pair's currents are copied
-into Z by NMOS and PMOS mirrors, so that Z integrates the error current at
-X on its capacitance, and the output diamond buffers Z to out. Rf and Rg
-are res_high_po units, and their ratio sets the gain. The trim DAC steers
-a current of either sign into Z, which moves out by that current times
-Rf + G rx over the mirror gain. The comparator compares out with vref
-while the controller searches.
+The input diamond carries Y to X as two chains of one device type each.
+Y goes down an NMOS follower and up two NMOS diodes to the gate of the X
+pair's NMOS, and up a PMOS follower and down two PMOS diodes to the gate of
+the X pair's PMOS. Every device pairs with one of equal length, current
+density and finger width on the other side of its chain, so the untrimmed
+offset holds no PMOS less NMOS threshold and is a few mV at every corner.
+The X pair's currents are copied into Z by cascoded NMOS and PMOS mirrors,
+so that Z integrates the error current at X on its capacitance (a 12 um
+MIM and the devices' own), and the output diamond buffers Z to out. The
+mirrors' gate lines are decoupled by MOS capacitors, and the output
+diamond's sources have a line of their own. Rf is one res_high_po unit of
+5.73 by 46.8 um (2.67 kOhm) and Rg three equal units in parallel, so the
+ratio is exactly 3 by units. The trim DAC steers a current of either sign
+into Z, which moves out by that current times Rf + G rx over the mirror
+gain. The comparator compares out with vref while the controller
+searches.
 
 Pins
 ----
@@ -397,8 +408,8 @@ Calibration sequence
    * - Reset
      - asynchronous
      - rst_n low clears the search at once. cal is high, so the shunt switch
-       ties Y to vref, the series switch is open, the comparator is powered
-       and the trim is zero.
+       ties Y to vref, the series switch is open, the comparator is powered,
+       the bias filter is bypassed and the trim is zero.
    * - Release
      - 2
      - rst_n rises and passes through a two-flop synchroniser.
@@ -408,209 +419,43 @@ Calibration sequence
    * - Sign
      - 4
      - one decision at code zero gives the sign
-   * - Magnitude
-     - 40
-     - ten decisions of four clocks (set, settle, strobe, capture), MSB
+   * - Magnitude, bits 9 to 2
+     - 32
+     - eight decisions of four clocks (set, settle, strobe, capture), MSB
        first, each bit kept while out stays on the sign's side of vref
+   * - Magnitude, bits 1 and 0
+     - 16
+     - two decisions of eight clocks, each the majority of three strobes,
+       the second and third two clocks after the one before
    * - Done
      -
      - done rises, cal falls, the shunt switch opens, the series switch
-       closes, the comparator powers down and a half-LSB source in the
-       direction of the sign centres the residual. code and full_scale take
-       the result.
+       closes, the comparator powers down, the bias filter's bypass opens
+       and a half-LSB source in the direction of the sign centres the
+       residual. code and full_scale take the result.
 
-Reset release to done takes 54 cycles, 2.7 us at 20 MHz, against the
-specification's 64. The bias settles within 2 us of the end of the supply
-ramp at every corner, and the benches release rst_n 3 us after it. A rising edge on recalibrate, synchronised like
-rst_n, restarts the sequence from the wait in 55 cycles, also in the middle
-of a search. Through a recalibration done is low, out follows the trial
-codes and code and full_scale keep the last result until the new one is
-final.
+Reset release to done takes 62 cycles, 3.1 us at 20 MHz, against the
+specification's 64. A rising edge on recalibrate, synchronised like rst_n,
+restarts the sequence from the wait and ends in 63 cycles, also in the
+middle of a search. Through a recalibration done is low, out follows the
+trial codes and code and full_scale keep the last result until the new one
+is final.
 
-Application circuit
--------------------
-
-::
-
-            column signal, 1 kOhm          ADC input
-                  |                           ^
-                  +---- inp      out ---------+--- 2 pF to vss
-                                              +--- 10 kOhm to vref
-   vdda/2 reference, low impedance ---- vref
-   4.5 to 5.5 V ----------------------- vdda
-   1.8 V logic rail ------------------- vccd
-   20 MHz clock, reset after settling - clk, rst_n
-
-Drive vref from a low-impedance mid-rail source, since Rg and the load
-return to it. The input need not sit at vref during calibration, because
-the series switch opens. out leaves vref by the trial codes during the
-search, so the ADC should ignore it until done rises.
-
-Typical curves
---------------
-
-The curves are drawn by ``make datasheet-plots`` (``scripts/datasheet_plots.py``)
-from the run folder of the extracted run above, and each names that run.
-
-.. image:: datasheet/closed_loop.png
-
-The closed-loop response at each corner, from the ``ac`` bench after its DC
-trim search. It falls 3 dB at 71 MHz at sf_cold and 117 MHz at ff_hot, with
-at most 0.22 dB of peaking.
-
-.. image:: datasheet/loop_gain.png
-
-Loop gain and phase from the Tian probe between the output diamond and the
-feedback network. The loop crosses over at 42 to 61 MHz with 64 to 69 degrees
-of margin. The model places the output pole at 197 to 254 MHz and the Z
-mirrors' pole at 210 to 263 MHz, and these two set the margin.
-
-.. image:: datasheet/thd_spectrum.png
-
-The output spectrum at sf_cold and 4.5 V, the worst corner, at 1.06 Vpp and
-1 MHz after a calibration. HD2 dominates. The model's record below gives
-its source.
-
-.. image:: datasheet/calibration.png
-
-The calibration at tt without mismatch. out sits 0.3 V above vref in reset
-with the trim at zero, then follows the trial codes. The dotted line is
-done. The search ends on code +61, and out returns to vref when the series
-switch closes. The bench holds the input away from vref until 7.25 us and
-steps it by 100 mV at 7.95 us.
-
-.. image:: datasheet/offset.png
-
-The input-referred offset of every corner and sample before and after
-calibration. The residuals lie within 0.92 mV of zero in both signs.
-
-.. image:: datasheet/noise.png
-
-The input-referred noise density at tt from ``.noise`` on the calibrated
-circuit in normal mode. The bias block's noise, carried into the core's and
-the DAC's currents, is filtered off above a few MHz.
-
-Model
------
-
-``model/rimcalamp_model.py`` holds the error and noise model. The ``model``
-bench runs short decks of the blocks at each corner, with the same netlist
-as the other benches, and reads from them Rf and Rg, the input diamond's
-gain and its resistance rx at X, the Z mirrors' current gain, the output
-diamond's gain, the Z node's impedance with X in its feedback network, the
-DAC's currents bit by bit and the comparator's offset and noise. The closed
-loop is G alpha over 1 + (Rf + G rx)/(k beta Zt), evaluated over frequency
-from those responses, and its -3 dB point is compared with the ``ac``
-bench's circuit simulated in the same run. The offset before calibration is
-the diamond's offset at an open X times G plus the current into a held Z
-times (Rf + G rx)/k. The offset after calibration plays the controller's
-search on that offset and the DAC's measured steps, and its bound adds half
-a step of the worst DNL, the comparator's offset and three sigma of its
-noise. The noise sums each block's part of ``.noise`` as referred to out,
-with the resistors' and the switch's thermal noise, over the closed-loop
-gain at 1 MHz. The figures below come from the extracted run above.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Bandwidth, model (MHz)
-     - Transistors (MHz)
-     - Error (%)
-     - Offset before, model (mV)
-     - Transistors (mV)
-     - Offset after, model (mV)
-     - Transistors (mV)
-     - Bound after, model (mV)
-     - Noise, model (nV/rtHz)
-     - Transistors (nV/rtHz)
-   * - tt
-     - 95.39
-     - 96.38
-     - 1.02
-     - 75
-     - 75
-     - -0.51
-     - -0.33
-     - 0.77
-     - 66.3
-     - 66.3
-   * - ss_cold
-     - 74.79
-     - 74.79
-     - 0.01
-     - 180.8
-     - 180.9
-     - 0.01
-     - -0.12
-     - 0.61
-     - 117.7
-     - 117.6
-   * - ss_hot
-     - 77.08
-     - 78.31
-     - 1.58
-     - 18.8
-     - 18.8
-     - 0.45
-     - 0.46
-     - 0.95
-     - 55.5
-     - 55.5
-   * - ff_hot
-     - 114.86
-     - 117.05
-     - 1.87
-     - -50.2
-     - -50
-     - 0.55
-     - 0.58
-     - 1
-     - 43.7
-     - 43.7
-   * - sf_cold
-     - 72.41
-     - 71.25
-     - 1.62
-     - 317.8
-     - 297.4
-     - 0.34
-     - -0.51
-     - 0.52
-     - 185.5
-     - 184.8
-   * - fs_hot
-     - 89.87
-     - 91.84
-     - 2.14
-     - -152.7
-     - -152.3
-     - -0.11
-     - 0.11
-     - 1.1
-     - 62.8
-     - 62.7
-
-Only the bandwidth error is a limit of the specification, at most 10% at
-every corner, and the project holds the model's own bandwidth to at least
-50 MHz. The model's offset before calibration is linearised at the trimmed
-point, which reads 20 mV high at sf_cold, where the X pair carries 0.4 mA
-of trim at code zero. The model's offset after calibration differs from the
-transistors' by up to 0.85 mV at sf_cold, within one LSB of that corner
-(0.84 to 1.78 mV over the corners), and the transistors' figures stay
-within the model's bound at every corner.
-
-Calibration of 10,000 offsets
+The last two bits are where the comparator's noise decides most often, as
+out then sits within a few LSB of vref. Their majority of three strobes
+cuts the chance of a wrong decision there at the cost of 8 cycles. The
+model's search takes the same majority (see Calibration of 10,000 offsets
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``make calibration`` runs the model bench at the six corners of commit
-302e774 and passes 10,000 untrimmed offsets a corner through the
-controller's search on the model, with the comparator's offset and a seeded
-draw of its noise at every decision. The offsets spread evenly over the
-DAC's full scale and a fifth beyond it. That full scale is 0.84 to 1.81 V
-input-referred, past what out can swing, so the offsets beyond about
-0.3 V exercise only the search and the DAC's steps. The trim_range row
-holds the transistors to the offsets they meet.
+42f1ee6, whose circuits are those of this tree, with the extracted core,
+and passes 10,000 untrimmed offsets a corner through the controller's
+search on the model, with the comparator's offset and a seeded draw of its
+noise at every strobe and the majority of three on the last two bits. The
+offsets spread evenly over the DAC's full scale and a fifth beyond it. That
+full scale is 312 to 705 mV input-referred, far past the few mV that the
+transistors meet, so most offsets exercise only the search and the DAC's
+steps. The trim_range row holds the transistors to the offsets they meet.
 
 .. list-table::
    :header-rows: 1
@@ -624,57 +469,57 @@ holds the transistors to the offsets they meet.
      - Sign 1 mean and sigma (mV)
      - Full scale inside the range
    * - tt
-     - 1260
-     - 0.88
+     - 480
+     - 0.33
      - 0
      - 0
-     - -0.03, 0.36
-     - +0.05, 0.35
+     - -0.011, 0.136
+     - +0.012, 0.137
      - 0
    * - ss_cold
-     - 844
-     - 0.77
+     - 311
+     - 0.28
      - 0
      - 0
-     - -0.02, 0.24
-     - +0.05, 0.24
+     - -0.006, 0.089
+     - +0.017, 0.090
      - 0
    * - ss_hot
-     - 1398
-     - 1.14
-     - 6
+     - 547
+     - 0.42
      - 0
-     - -0.04, 0.40
-     - +0.06, 0.40
+     - 0
+     - -0.013, 0.155
+     - +0.018, 0.154
      - 0
    * - ff_hot
-     - 1806
-     - 1.09
-     - 13
+     - 705
+     - 0.39
      - 0
-     - -0.04, 0.52
-     - +0.04, 0.51
+     - 0
+     - -0.011, 0.199
+     - +0.008, 0.197
      - 0
    * - sf_cold
-     - 886
-     - 0.52
+     - 324
+     - 0.19
      - 0
      - 0
-     - -0.02, 0.26
-     - +0.03, 0.25
+     - -0.000, 0.093
+     - +0.003, 0.092
      - 0
    * - fs_hot
-     - 1585
-     - 1.39
-     - 20
+     - 610
+     - 0.51
      - 0
-     - -0.05, 0.45
-     - +0.07, 0.45
+     - 0
+     - -0.016, 0.173
+     - +0.024, 0.176
      - 0
 
-No offset within the range ends over 2 mV or at full scale. Residuals over
-1 mV come from the hot corners, whose LSB is 1.4 to 1.8 mV, and reach
-1.39 mV at fs_hot. Offsets past full scale end at code 1023, which the
+No offset within the range ends over 1 mV or at full scale. The worst
+residual is 0.51 mV at fs_hot, whose LSB is 0.60 mV. Offsets past full
+scale (1585 to 1610 of each corner's 10,000) end at code 1023, which the
 controller reports on full_scale, as the logic bench checks.
 
 .. image:: datasheet/model_calibration.png
