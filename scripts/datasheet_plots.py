@@ -82,6 +82,21 @@ def loop_gain(run, output, source):
     return save(figure, output, "loop_gain.png", source)
 
 
+def worst_thd(run):
+    """The thd folder of the highest THD, so that the spectrum shows the worst corner."""
+    folder = corner_folders(run, "thd")
+    found = []
+    for name in sorted(os.listdir(folder)):
+        path = os.path.join(folder, name, "sine.txt")
+        if not os.path.isdir(os.path.join(folder, name)):
+            continue
+        time, (out,) = figures.read_real(path, 1)
+        found.append((figures.thd_dbc(figures.harmonics(time, out, 1e6, 2)), name))
+    if not found:
+        raise figures.FigureError(f"no thd runs in {folder}")
+    return max(found)[1]
+
+
 def thd_spectrum(run, output, source, worst):
     folder = os.path.join(corner_folders(run, "thd"), worst)
     time, (out,) = figures.read_real(os.path.join(folder, "sine.txt"), 1)
@@ -195,7 +210,7 @@ def main(arguments):
         drawn = [
             closed_loop(run, output, source),
             loop_gain(run, output, source),
-            thd_spectrum(run, output, source, "sf_cold_vdd_4.5"),
+            thd_spectrum(run, output, source, worst_thd(run)),
             calibration(run, output, source, "tt"),
             offsets(run, output, source),
             noise(run, output, source),

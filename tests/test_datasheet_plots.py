@@ -67,3 +67,41 @@ def test_printed_value_garbled_fails(tmp_path):
 def test_missing_run_folder_fails(tmp_path):
     with pytest.raises(figures.FigureError):
         datasheet_plots.closed_loop(str(tmp_path), str(tmp_path), "test")
+
+
+def write_sine(folder, hd3):
+    folder.mkdir(parents=True)
+    time = np.arange(0, 4e-6, 1e-9)
+    out = 0.5 * np.sin(2 * np.pi * 1e6 * time) + 0.5 * hd3 * np.sin(2 * np.pi * 3e6 * time)
+    (folder / "sine.txt").write_text("".join(f"{t:.9e} {v:.9e}\n" for t, v in zip(time, out)))
+
+
+@pytest.mark.parametrize("levels", [(1e-3, 1e-2), (1e-2, 1e-3)])
+def test_worst_thd_picks_highest(tmp_path, levels):
+    thd = tmp_path / "spec" / "thd"
+    write_sine(thd / "ff_hot_vdd_4.5", levels[0])
+    write_sine(thd / "sf_cold_vdd_4.5", levels[1])
+    expected = "ff_hot_vdd_4.5" if levels[0] > levels[1] else "sf_cold_vdd_4.5"
+    assert datasheet_plots.worst_thd(str(tmp_path)) == expected
+
+
+def test_worst_thd_reads_the_level(tmp_path):
+    thd = tmp_path / "spec" / "thd"
+    write_sine(thd / "tt_vdd_4.5", 1e-3)
+    folder = thd / "tt_vdd_4.5"
+    time, (out,) = figures.read_real(str(folder / "sine.txt"), 1)
+    assert figures.thd_dbc(figures.harmonics(time, out, 1e6, 2)) == pytest.approx(-60.0, abs=0.01)
+
+
+def test_worst_thd_without_runs_fails(tmp_path):
+    (tmp_path / "spec" / "thd").mkdir(parents=True)
+    with pytest.raises(figures.FigureError):
+        datasheet_plots.worst_thd(str(tmp_path))
+
+
+def test_worst_thd_garbled_run_fails(tmp_path):
+    folder = tmp_path / "spec" / "thd" / "tt_vdd_4.5"
+    folder.mkdir(parents=True)
+    (folder / "sine.txt").write_text("0 0.1\n1e-9 x\n")
+    with pytest.raises(figures.FigureError):
+        datasheet_plots.worst_thd(str(tmp_path))
