@@ -445,6 +445,205 @@ The last two bits are where the comparator's noise decides most often, as
 out then sits within a few LSB of vref. Their majority of three strobes
 cuts the chance of a wrong decision there at the cost of 8 cycles. The
 model's search takes the same majority (see Calibration of 10,000 offsets
+below).
+
+Bias and start-up
+-----------------
+
+The beta multiplier's output reaches the core's 20 uA line and the DAC's
+reference through an RC filter of 2 MOhm (ten res_high_po units of 200
+kOhm) and 5.4 pF (three 30 um MIM squares), a corner near 15 kHz, driven by
+a diode of its own so that the capacitor does not load the beta
+multiplier's loop at start-up. The resistor carries no DC current, so the
+mirrors copy exactly. A transmission gate bypasses the resistor while
+``calh`` is high, through reset and calibration, so that the search sees
+the final currents. Its PMOS half cancels the NMOS half's gate charge when
+calibration ends. The comparator's mirror stays on the unfiltered line, as
+the comparator is off in use. The filter takes the bias block's share of the
+noise at 1 MHz from 76% to under 1% (see the document Noise).
+
+The bias settles within 2 us of the end of the supply ramp at every corner,
+and the benches release rst_n 3 us after it. A slow ramp of 100 us ends
+settled at every corner.
+
+Application circuit
+-------------------
+
+::
+
+            column signal, 1 kOhm          ADC input
+                  |                           ^
+                  +---- inp      out ---------+--- 2 pF to vss
+                                              +--- 10 kOhm to vref
+   vdda/2 reference, low impedance ---- vref
+   4.5 to 5.5 V ----------------------- vdda
+   1.8 V logic rail ------------------- vccd
+   20 MHz clock, reset after settling - clk, rst_n
+
+Drive vref from a low-impedance mid-rail source, since Rg and the load
+return to it. The input need not sit at vref during calibration, because
+the series switch opens. out leaves vref by the trial codes during the
+search, so the ADC should ignore it until done rises.
+
+Typical curves
+--------------
+
+The curves are drawn by ``make datasheet-plots`` (``scripts/datasheet_plots.py``)
+from the run folder of the extracted run above, and each names that run.
+
+.. image:: datasheet/closed_loop.png
+
+The closed-loop response at each corner, from the ``ac`` bench after its DC
+trim search. It falls 3 dB at 71 MHz at sf_cold and 117 MHz at ff_hot, with
+at most 0.22 dB of peaking.
+
+.. image:: datasheet/loop_gain.png
+
+Loop gain and phase from the Tian probe between the output diamond and the
+feedback network. The loop crosses over at 42 to 61 MHz with 64 to 69 degrees
+of margin. The model places the output pole at 197 to 254 MHz and the Z
+mirrors' pole at 210 to 263 MHz, and these two set the margin.
+
+.. image:: datasheet/thd_spectrum.png
+
+The output spectrum at sf_cold and 4.5 V, the worst corner, at 1.06 Vpp and
+1 MHz after a calibration. HD2 dominates. The model's record below gives
+its source.
+
+.. image:: datasheet/calibration.png
+
+The calibration at tt without mismatch. out sits 0.3 V above vref in reset
+with the trim at zero, then follows the trial codes. The dotted line is
+done. The search ends on code +61, and out returns to vref when the series
+switch closes. The bench holds the input away from vref until 7.25 us and
+steps it by 100 mV at 7.95 us.
+
+.. image:: datasheet/offset.png
+
+The input-referred offset of every corner and sample before and after
+calibration. The residuals lie within 0.92 mV of zero in both signs.
+
+.. image:: datasheet/noise.png
+
+The input-referred noise density at tt from ``.noise`` on the calibrated
+circuit in normal mode. The bias block's noise, carried into the core's and
+the DAC's currents, is filtered off above a few MHz.
+
+Model
+-----
+
+``model/rimcalamp_model.py`` holds the error and noise model. The ``model``
+bench runs short decks of the blocks at each corner, with the same netlist
+as the other benches. The whole top, trimmed by its DC search, gives only
+the levels, the trim code and the transistors' figures. The loop's
+responses come from the core alone (``model/decks/loop.sp``), with its
+neighbours lumped from their own block runs: Y's source and the series
+switch, Rf and Rg from the passives' run, and the DAC's trimmed current and
+admittance at Z from the DAC's run. From these the bench reads the input
+diamond's gain and its resistance rx at X, the Z mirrors' current gain, the
+output diamond's gain, the Z node's impedance, the DAC's currents bit by
+bit and the comparator's offset and noise. The closed loop is G alpha over
+1 + (Rf + G rx)/(k beta Zt), evaluated over frequency from those responses,
+and its -3 dB point is compared with the ``ac`` bench's circuit simulated
+in the same run. The offset before calibration is the diamond's offset at
+an open X times G plus the current into a held Z times (Rf + G rx)/k. The
+offset after calibration plays the controller's search on that offset and
+the DAC's measured steps, and its bound adds half a step of the worst DNL,
+the comparator's offset and three sigma of its noise. The noise sums each
+block's part of ``.noise`` as referred to out, with the resistors' and the
+switch's thermal noise, over the closed-loop gain at 1 MHz. The figures below come from the extracted run above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Bandwidth, model (MHz)
+     - Transistors (MHz)
+     - Error (%)
+     - Offset before, model (mV)
+     - Transistors (mV)
+     - Offset after, model (mV)
+     - Transistors (mV)
+     - Bound after, model (mV)
+     - Noise, model (nV/rtHz)
+     - Transistors (nV/rtHz)
+   * - tt
+     - 95.39
+     - 96.38
+     - 1.02
+     - 75
+     - 75
+     - -0.51
+     - -0.33
+     - 0.77
+     - 66.3
+     - 66.3
+   * - ss_cold
+     - 74.79
+     - 74.79
+     - 0.01
+     - 180.8
+     - 180.9
+     - 0.01
+     - -0.12
+     - 0.61
+     - 117.7
+     - 117.6
+   * - ss_hot
+     - 77.08
+     - 78.31
+     - 1.58
+     - 18.8
+     - 18.8
+     - 0.45
+     - 0.46
+     - 0.95
+     - 55.5
+     - 55.5
+   * - ff_hot
+     - 114.86
+     - 117.05
+     - 1.87
+     - -50.2
+     - -50
+     - 0.55
+     - 0.58
+     - 1
+     - 43.7
+     - 43.7
+   * - sf_cold
+     - 72.41
+     - 71.25
+     - 1.62
+     - 317.8
+     - 297.4
+     - 0.34
+     - -0.51
+     - 0.52
+     - 185.5
+     - 184.8
+   * - fs_hot
+     - 89.87
+     - 91.84
+     - 2.14
+     - -152.7
+     - -152.3
+     - -0.11
+     - 0.11
+     - 1.1
+     - 62.8
+     - 62.7
+
+Only the bandwidth error is a limit of the specification, at most 10% at
+every corner, and the project holds the model's own bandwidth to at least
+50 MHz. The model's offset before calibration is linearised at the trimmed
+point, which reads 20 mV high at sf_cold, where the X pair carries 0.4 mA
+of trim at code zero. The model's offset after calibration differs from the
+transistors' by up to 0.85 mV at sf_cold, within one LSB of that corner
+(0.84 to 1.78 mV over the corners), and the transistors' figures stay
+within the model's bound at every corner.
+
+Calibration of 10,000 offsets
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``make calibration`` runs the model bench at the six corners of commit
