@@ -839,8 +839,11 @@ Layout
 ------
 
 The CFOA core is drawn in Magic by ``layout/rimcalamp_cfoa.tcl`` from the
-kit's device generators, with the Z mirror pairs and the current-source
-groups in common centroid and each diamond device in its own well. Its
+kit's device generators. The Z mirror pairs are in common centroid, each
+current-source group of one gate line, length and well takes a pair of rows
+in common centroid, and each matched pair of a chain (xmn1d2 with xmn2,
+xmp1d2 with xmp2) sits in wells of common centroid, as a device whose body
+is tied to its source needs a well of its own. Its
 configuration of kind analog, ``signoff/rimcalamp_cfoa.toml``, checks DRC,
 LVS and extraction and holds the core alone to the bandwidth at every
 corner. The other analog blocks are schematics with estimated wire loads.

@@ -214,8 +214,10 @@ and the small NMOS diode xmn1d2, drawn at the finger width of the X pair's
 NMOS that it matches, 9.6 nV/rtHz of flicker noise.
 
 Over frequency the schematic density reads 78.0 nV/rtHz at 100 kHz, 41.3 at
-1 MHz, 32.9 at 5 MHz, 27.1 at 10 MHz, 22.2 at 20 MHz and 19.3 at 50 MHz, so
-the white floor is about 19 nV/rtHz, half the 1 MHz figure. The thermal
+1 MHz, 32.9 at 5 MHz, 27.1 at 10 MHz, 22.2 at 20 MHz and 19.3 at 50 MHz,
+and the extracted one 78.0, 41.3, 32.1, 26.3, 22.0 and 20.1 at the same
+frequencies. The white floor is thus about 20 nV/rtHz, half the 1 MHz
+figure. The thermal
 part alone at 1 MHz, 32.2 nV/rtHz, lies above that floor, so some of the
 thermal noise at 1 MHz rolls off before 50 MHz. Over the six corners the
 schematic reads 36.9 (sf_cold) to 47.4 nV/rtHz (ss_hot) at 1 MHz.
