@@ -551,7 +551,8 @@ offset after calibration plays the controller's search on that offset and
 the DAC's measured steps, and its bound adds half a step of the worst DNL,
 the comparator's offset and three sigma of its noise. The noise sums each
 block's part of ``.noise`` as referred to out, with the resistors' and the
-switch's thermal noise, over the closed-loop gain at 1 MHz. The figures below come from the extracted run above.
+switch's thermal noise, over the closed-loop gain at 1 MHz. The figures
+below come from the extracted run above.
 
 .. list-table::
    :header-rows: 1
@@ -568,80 +569,80 @@ switch's thermal noise, over the closed-loop gain at 1 MHz. The figures below co
      - Noise, model (nV/rtHz)
      - Transistors (nV/rtHz)
    * - tt
-     - 95.39
-     - 96.38
-     - 1.02
-     - 75
-     - 75
-     - -0.51
-     - -0.33
-     - 0.77
-     - 66.3
-     - 66.3
+     - 86.2
+     - 84.9
+     - 1.47
+     - 2.75
+     - 2.74
+     - 0.20
+     - 0.20
+     - 0.31
+     - 41.3
+     - 41.3
    * - ss_cold
-     - 74.79
-     - 74.79
-     - 0.01
-     - 180.8
-     - 180.9
-     - 0.01
-     - -0.12
-     - 0.61
-     - 117.7
-     - 117.6
-   * - ss_hot
-     - 77.08
-     - 78.31
-     - 1.58
-     - 18.8
-     - 18.8
-     - 0.45
-     - 0.46
-     - 0.95
-     - 55.5
-     - 55.5
-   * - ff_hot
-     - 114.86
-     - 117.05
-     - 1.87
-     - -50.2
-     - -50
-     - 0.55
-     - 0.58
-     - 1
-     - 43.7
-     - 43.7
-   * - sf_cold
-     - 72.41
-     - 71.25
-     - 1.62
-     - 317.8
-     - 297.4
-     - 0.34
-     - -0.51
-     - 0.52
-     - 185.5
-     - 184.8
-   * - fs_hot
-     - 89.87
-     - 91.84
-     - 2.14
-     - -152.7
-     - -152.3
+     - 71.7
+     - 71.4
+     - 0.43
+     - 4.26
+     - 4.25
      - -0.11
-     - 0.11
-     - 1.1
-     - 62.8
-     - 62.7
+     - -0.11
+     - 0.24
+     - 37.3
+     - 37.4
+   * - ss_hot
+     - 66.7
+     - 66.3
+     - 0.53
+     - 1.49
+     - 1.49
+     - 0.18
+     - 0.18
+     - 0.38
+     - 47.4
+     - 47.3
+   * - ff_hot
+     - 105.3
+     - 102.2
+     - 3.06
+     - -0.41
+     - -0.41
+     - -0.07
+     - -0.07
+     - 0.39
+     - 43.6
+     - 43.5
+   * - sf_cold
+     - 86.9
+     - 85.7
+     - 1.45
+     - 11.98
+     - 11.96
+     - 0.09
+     - 0.09
+     - 0.21
+     - 36.8
+     - 36.9
+   * - fs_hot
+     - 81.2
+     - 80.1
+     - 1.39
+     - 1.81
+     - 1.80
+     - -0.21
+     - -0.21
+     - 0.43
+     - 45.5
+     - 45.4
 
 Only the bandwidth error is a limit of the specification, at most 10% at
 every corner, and the project holds the model's own bandwidth to at least
-50 MHz. The model's offset before calibration is linearised at the trimmed
-point, which reads 20 mV high at sf_cold, where the X pair carries 0.4 mA
-of trim at code zero. The model's offset after calibration differs from the
-transistors' by up to 0.85 mV at sf_cold, within one LSB of that corner
-(0.84 to 1.78 mV over the corners), and the transistors' figures stay
-within the model's bound at every corner.
+50 MHz. The model reads the bandwidth 0.4 to 3.1% high, most at ff_hot,
+and the offsets before and after calibration within 0.03 mV of the
+transistors at every corner, with the same trim code. The transistors'
+calibrated offset stays within the model's bound at every corner. The
+noise agrees within 0.1 nV/rtHz. The model places the output pole at 188
+to 252 MHz and the Z mirrors' pole at 248 to 309 MHz.
 
 Calibration of 10,000 offsets
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
