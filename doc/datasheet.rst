@@ -790,7 +790,7 @@ model puts THD at sf_cold under -60 dBc below about 0.75 Vpp.
 Calibration logic
 -----------------
 
-rimcalamp_cal is synthesisable SystemVerilog on the 1.8 V rail. Its 43
+rimcalamp_cal is synthesisable SystemVerilog on the 1.8 V rail. Its 47
 flip-flops drive every output directly. The ``logic`` bench closes the loop
 around a behavioural model of the analog side in Icarus (offset, LSB,
 comparator offset and seeded noise, the DAC's sign convention and its
@@ -804,33 +804,37 @@ on sky130hd with ``flow/flow.sh``. Both run in the extracted run above.
      - Result
      - Limit
    * - Failed cases of the self-checking bench
-     - 0 of 4180
+     - 0 of 4437
      - 0
-   * - Outputs unknown after reset, 330 samples of 26 output bits
+   * - Outputs unknown after reset, 362 samples of 26 output bits
      - 0
      - 0
    * - Worst setup slack, ss_n40C_1v60 and ff_n40C_1v95, 5% derate
-     - 36.50 ns
+     - 35.82 ns
      - at least 0
    * - Worst hold slack, same corners
-     - 0.117 ns
+     - 0.116 ns
      - at least 0
    * - Detailed-routing, antenna and DRC violations
      - 0
      - 0
-   * - Cells, fill and taps left out
-     - 244
+   * - Cells after synthesis
+     - 242
      -
-   * - Cell area and die
-     - 2628 um2 in 90.45 by 90.45 um
+   * - Design area and die
+     - 2928 um2 in 95.75 by 95.75 um
      -
 
 The bench's cases cover every magnitude at k + 0.05 and k + 0.95 LSB in
 both signs, zero, full scale and beyond it, noisy comparators, resets in
 the middle of a search and recalibrations as levels and pulses, also in the
 middle of a search. It checks the final code against a reference model,
-the cycle count against 64 and against the exact 54, the full-scale flag,
-done, cal and the held result.
+the cycle count against 64 and against the exact 62 from reset release and
+63 from a recalibrate edge, the full-scale flag, done, cal and the held
+result. For the averaged decisions, 256 offsets sit one noise sigma (a fifth
+of an LSB) from a threshold of bit 1 or bit 0. One strobe would err on
+about 16% of them and the majority of three on about 7%, and the bench
+fails above 28 wrong codes. The extracted run's bench read 16 of 256.
 
 The routed controller, from ``make flow-png``:
 
