@@ -154,19 +154,18 @@ Electrical characteristics
 
 Minimum and maximum are taken over the six corners (tt, ss_cold, ss_hot,
 ff_hot, sf_cold and fs_hot) and, for the extracted rows of the whole
-circuit, over the fixed-seed mismatch samples, 8 at the first four corners
-and 4 at sf_cold and fs_hot. Typical is tt without mismatch, at 5 V and
-27 C, and the trim range has no extracted run without mismatch. The extracted figures come from ``signoff run
-signoff/rimcalamp.toml`` of commit 302e774, with the CFOA core drawn in
-Magic and extracted and every other block a schematic. The schematic
-figures come from ``signoff sim signoff/rimcalamp.toml ac bias cal thd trim
-dac_loops noise model --schematic --samples 0`` at the six corners of the
-same commit, without mismatch. The core's schematic carries no wire or well
-loads, so its bandwidth reads high. The model rows come from the model
-bench in the extracted run. A signed offset after calibration is out
-against vref in the idle window, divided by 4. The supply current and the
-noise are judged at tt only, and their schematic spread over the corners
-is given for reading.
+circuit, over the fixed-seed mismatch samples: 8 at the first four corners
+and 4 at sf_cold and fs_hot for ``cal``, and 8 at every corner for
+``trim``. Typical is tt without mismatch, at 5 V and 27 C. The extracted
+figures come from ``signoff run signoff/rimcalamp.toml`` of commit 3dcb9dd
+on a clean clone, with the CFOA core drawn in Magic and extracted and every
+other block a schematic. The schematic figures come from ``signoff sim
+signoff/rimcalamp.toml ac bias cal thd trim dac_loops noise model drift
+gain --schematic --samples 0`` at the six corners of the same commit,
+without mismatch. The model rows come from the model bench in the
+extracted run. A signed offset is out against vref divided by 4. The
+supply current and the noise are judged at tt only, and their spread over
+the corners is given for reading.
 
 .. list-table::
    :header-rows: 1
@@ -182,219 +181,309 @@ is given for reading.
    * - Closed-loop gain
      - after calibration
      - extracted
-     - 3.924
-     - 4.005
-     - 4.047
+     - 3.926
+     - 3.948
+     - 3.964
      - 3.92 to 4.08
      - V/V
    * -
      -
      - schematic
-     - 3.962
-     - 4.006
-     - 4.012
+     - 3.917
+     - 3.948
+     - 3.956
      -
      -
    * - -3 dB bandwidth
      - gain 4, 2 pF and 10 kOhm
      - extracted
-     - 71.3
-     - 96.4
-     - 117.1
+     - 66.2
+     - 84.8
+     - 102.0
      - at least 50
      - MHz
    * -
      -
      - schematic
-     - 85.3
-     - 122.5
-     - 150.6
+     - 87.5
+     - 115.7
+     - 140.7
+     -
+     -
+   * - Gain flatness
+     - within 0.1 dB of 100 kHz, up to
+     - extracted
+     - 5.59
+     - 7.31
+     - 9.55
+     - at least 10
+     - MHz
+   * -
+     -
+     - schematic
+     - 17.74
+     - 27.47
+     - 43.50
+     -
+     -
+   * - Peaking
+     - above the 100 kHz gain
+     - extracted
+     - 0.0000
+     - 0.0003
+     - 0.0003
+     -
+     - dB
+   * -
+     -
+     - schematic
+     - 0.0000
+     - 0.0010
+     - 0.0010
      -
      -
    * - Loop phase margin
      -
      - extracted
-     - 64.2
-     - 65.2
-     - 69.4
+     - 56.8
+     - 58.3
+     - 60.5
      - at least 50
      - deg
    * -
      -
      - schematic
-     - 64.1
-     - 65.1
-     - 69.6
+     - 60.0
+     - 61.7
+     - 64.0
      -
      -
    * - THD
      - 1 Vpp, 1 MHz, vdda 4.5 V
      - extracted
-     - -81.3
-     - -81.3
-     - -57.6
+     - -78.9
+     - -77.7
+     - -68.7
      - at most -60
      - dBc
    * -
      -
      - schematic
-     - -81.9
-     - -81.9
-     - -57.6
+     - -79.9
+     - -78.2
+     - -68.6
      -
      -
    * - Offset before calibration
      - input-referred
      - extracted
-     - -158.2
-     - 75.0
-     - 297.1
+     - -5.29
+     - 2.74
+     - 11.23
      - reported
      - mV
    * -
      -
      - schematic
-     - -152.5
-     - 74.2
-     - 297.4
+     - -0.22
+     - 2.74
+     - 11.88
      -
      -
    * - Offset after calibration
      - input-referred
      - extracted
-     - -0.92
-     - -0.33
-     - 0.64
+     - -0.26
+     - 0.21
+     - 0.34
      - within 2
      - mV
    * -
      -
      - schematic
-     - -0.54
-     - 0.29
-     - 0.36
+     - -0.11
+     - 0.20
+     - 0.20
      -
      -
+   * - Offset drift
+     - code held, 5 K either side
+     - schematic
+     - -111.0
+     - -46.2
+     - -23.3
+     - within 250
+     - uV/K
+   * - Offset supply sensitivity
+     - code held, vdda 4.5 to 5.5 V
+     - schematic
+     - -6.76
+     - -5.28
+     - -4.00
+     - reported
+     - mV/V
    * - Calibration time
      - reset release to done
      - extracted
-     - 54
-     - 54
-     - 54
+     - 62
+     - 62
+     - 62
      - at most 64
      - cycles
    * -
      -
      - schematic
-     - 54
-     - 54
-     - 54
+     - 62
+     - 62
+     - 62
      -
      -
    * - Drift of out after calibration
      - idle window, 0.35 us
      - extracted
-     - 0.02
-     - 2.0
-     - 68.7
+     - 25.5
+     - 119.2
+     - 342.1
      - at most 400
      - uV
    * -
      -
      - schematic
-     - 0.20
-     - 2.3
-     - 72.7
+     - 1.3
+     - 27.9
+     - 128.7
+     -
+     -
+   * - Step settling to 0.1%
+     - 0.4 V step at out
+     - extracted
+     - 52.7
+     - 59.7
+     - 72.5
+     - reported
+     - ns
+   * -
+     -
+     - schematic
+     - 24.6
+     - 29.2
+     - 46.6
+     -
+     -
+   * - Step settling to 0.01%
+     - 0.4 V step at out
+     - extracted
+     - 175.0
+     - 235.7
+     - 271.1
+     - reported
+     - ns
+   * -
+     -
+     - schematic
+     - 95.4
+     - 148.9
+     - 158.4
      -
      -
    * - Trim range beyond the untrimmed offset
      - input-referred
      - extracted
-     - 217.6
+     - 229.8
      -
-     - 408.9
+     - 341.5
      - at least 0
      - mV
    * -
      -
      - schematic
-     - 217.9
-     - 322.6
-     - 409.0
+     - 221.3
+     - 321.6
+     - 402.7
+     -
+     -
+   * - Trim LSB
+     - input-referred
+     - extracted
+     - 0.295
+     -
+     - 0.476
+     -
+     - mV
+   * -
+     -
+     - schematic
+     - 0.305
+     - 0.468
+     - 0.687
      -
      -
    * - Analog supply current
      - after calibration
      - extracted
-     -
-     - 2.88
-     -
+     - 1.25
+     - 2.36
+     - 4.15
      - at most 3 at tt
      - mA
    * -
      -
      - schematic
-     - 1.86
-     - 2.88
-     - 4.77
+     - 1.35
+     - 2.36
+     - 4.01
      -
      -
    * - Input-referred noise
      - 1 MHz, from .noise
      - extracted
-     -
-     - 66.3
-     -
+     - 41.3
+     - 41.3
+     - 41.3
      - at most 10 at tt (stretch)
      - nV/rtHz
    * -
      -
      - schematic
-     - 43.8
-     - 66.0
-     - 184.2
+     - 36.9
+     - 41.3
+     - 47.4
      -
      -
    * - Bias settling
      - to 5%, after a 1 us ramp
      - extracted
-     - 0
-     - 0.007
-     - 0.027
+     - 0.26
+     - 0.65
+     - 1.35
      - at most 2
      - us
    * -
      -
      - schematic
-     - 0
-     - 0
-     - 0.020
+     - 0.26
+     - 0.64
+     - 1.32
      -
      -
    * - Model bandwidth
      - from the block runs
-     - model
-     - 72.4
-     - 95.4
-     - 114.9
+     - extracted
+     - 66.7
+     - 86.2
+     - 105.3
      - at least 50
      - MHz
    * - Model bandwidth error
      - against the transistors
-     - model
-     - 0.01
-     - 1.02
-     - 2.14
+     - extracted
+     - 0.43
+     - 1.47
+     - 3.06
      - at most 10
      - %
 
-THD at 4.5 V misses its limit at sf_cold, where the X pair's NMOS and the
-output sink keep the least drain voltage of the core. It is met at the
-other five corners. The noise density at 1 MHz misses its stretch limit,
-about three quarters of it from the bias block. Both are listed as missed
-with their attempts in the document Design failures. The stretch limit of
-1 mV on the calibrated offset is met at every corner and sample.
-
+@@MISSES@@
 
 Calibration sequence
 --------------------
@@ -494,27 +583,29 @@ from the run folder of the extracted run above, and each names that run.
 .. image:: datasheet/closed_loop.png
 
 The closed-loop response at each corner, from the ``ac`` bench after its DC
-trim search. It falls 3 dB at 71 MHz at sf_cold and 117 MHz at ff_hot, with
-at most 0.22 dB of peaking.
+trim search. It falls 3 dB at 66.2 MHz at ss_hot and 102.0 MHz at ff_hot,
+and it never rises more than 0.0003 dB above its 100 kHz value. It droops
+0.1 dB by 5.6 MHz (ss_cold) to 9.5 MHz (ff_hot), under the project's 10
+MHz (see Gain flatness above).
 
 .. image:: datasheet/loop_gain.png
 
 Loop gain and phase from the Tian probe between the output diamond and the
-feedback network. The loop crosses over at 42 to 61 MHz with 64 to 69 degrees
-of margin. The model places the output pole at 197 to 254 MHz and the Z
-mirrors' pole at 210 to 263 MHz, and these two set the margin.
+feedback network. The loop crosses over at 42.6 to 62.3 MHz with 56.8 to
+60.5 degrees of margin. The model places the output pole at 188 to 252 MHz
+and the Z mirrors' pole at 248 to 309 MHz.
 
 .. image:: datasheet/thd_spectrum.png
 
-The output spectrum at sf_cold and 4.5 V, the worst corner, at 1.06 Vpp and
-1 MHz after a calibration. HD2 dominates. The model's record below gives
-its source.
+The output spectrum at ff_hot and 4.5 V, the worst corner, at 1.04 Vpp and
+1 MHz after a calibration, -68.7 dBc. HD2 (-70.1 dBc) dominates HD3 (-74.1
+dBc).
 
 .. image:: datasheet/calibration.png
 
-The calibration at tt without mismatch. out sits 0.3 V above vref in reset
+The calibration at tt without mismatch. out sits 11 mV above vref in reset
 with the trim at zero, then follows the trial codes. The dotted line is
-done. The search ends on code +61, and out returns to vref when the series
+done. The search ends on code +5, and out returns to vref when the series
 switch closes. The bench holds the input away from vref until 7.25 us and
 steps it by 100 mV at 7.95 us.
 
@@ -526,8 +617,10 @@ calibration. The residuals lie within 0.92 mV of zero in both signs.
 .. image:: datasheet/noise.png
 
 The input-referred noise density at tt from ``.noise`` on the calibrated
-circuit in normal mode. The bias block's noise, carried into the core's and
-the DAC's currents, is filtered off above a few MHz.
+circuit in normal mode. It falls from 78.0 nV/rtHz at 100 kHz to 41.3 at
+1 MHz and about 20 from 30 to 100 MHz. The core's own current sources set
+it, above all the nb line of the chains' sinks and the NMOS Z mirror's
+flicker noise (see the document Noise).
 
 Model
 -----
