@@ -603,16 +603,18 @@ dBc).
 
 .. image:: datasheet/calibration.png
 
-The calibration at tt without mismatch. out sits 11 mV above vref in reset
-with the trim at zero, then follows the trial codes. The dotted line is
+The calibration at tt without mismatch. out swings to its negative limit
+and back while the supply ramps, then sits 11 mV above vref in reset with
+the trim at zero, and follows the trial codes from 4.7 us. The dotted line is
 done. The search ends on code +5, and out returns to vref when the series
 switch closes. The bench holds the input away from vref until 7.25 us and
 steps it by 100 mV at 7.95 us.
 
 .. image:: datasheet/offset.png
 
-The input-referred offset of every corner and sample before and after
-calibration. The residuals lie within 0.92 mV of zero in both signs.
+The input-referred offset of every mismatch sample of the ``cal`` bench,
+before and after calibration. The untrimmed offsets lie within -5.3 to
+18.4 mV, and the residuals within 0.35 mV of zero in both signs.
 
 .. image:: datasheet/noise.png
 
