@@ -483,7 +483,99 @@ the corners is given for reading.
      - at most 10
      - %
 
-@@MISSES@@
+Four rows are missed. They stand in the pending list with their attempts
+in the document Design failures.
+
+- Gain flatness. With the extracted core the gain stays within 0.1 dB of
+  its 100 kHz value only up to 5.59 MHz (ss_cold) to 9.55 MHz (ff_hot),
+  against the project's 10 MHz, while the schematic holds it to 17.7 MHz
+  or more. The extracted core loses gain in its X-to-Z current path below
+  2 MHz, and the cause is not found yet (section Gain droop on the
+  extracted core).
+- Gain at the skewed corners. The extracted fs_hot samples read 3.913 to
+  3.921, and the schematic 3.917 at fs_hot without mismatch, under the
+  specification's 3.92. Rf and Rg hold an exact ratio of 3, and the X pair
+  loses 1.5% to channel-length modulation and the loop gain 0.5% (section
+  Closed-loop gain under 3.92 at fs_hot).
+- Gain spread. @@SPREAD@@
+- Noise. 41.3 nV/rtHz at 1 MHz at tt against the stretch limit of 10,
+  98% of it from the core's own devices (see the document Noise). The
+  stretch row gates nothing.
+
+Every other row is met at every corner and sample. THD is -68.7 dBc at
+ff_hot at worst, 8.7 dB inside its limit. The calibrated offset stays
+within 0.35 mV of zero at every corner and sample, so the stretch limit of
+1 mV is met as well. The supply current at tt reads 2.36 mA without
+mismatch and 2.26 to 2.48 mA over its 8 samples, against 3 mA. It reaches
+4.15 mA at ff_hot, where the specification does not bound it. The
+bandwidth keeps 66.2 MHz at ss_hot. On the schematic gain 8 keeps 0.72 to
+0.74 of gain 4's bandwidth (see the document Crossings, section Gain 8 on
+the schematic), so with the extracted core gain 8 would reach about 49 MHz
+at ss_hot, under 50 MHz. That is an estimate, not a run.
+
+Offset drift and recalibration
+------------------------------
+
+The trim is found once and then held, so the offset moves as the die warms
+and as the supply moves. The ``drift`` bench finds the trim code by its DC
+search at the corner's temperature, holds it, and reads the offset 5 K
+above and below that temperature, and at 4.5 and 5.5 V with vref and the
+input at mid-rail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Drift, schematic (uV/K)
+     - Supply, schematic (mV/V)
+   * - tt
+     - -46.2
+     - -5.28
+   * - ss_cold
+     - -23.3
+     - -4.00
+   * - ss_hot
+     - -42.7
+     - -5.53
+   * - ff_hot
+     - -41.3
+     - -6.76
+   * - sf_cold
+     - -111.0
+     - -5.18
+   * - fs_hot
+     - -28.6
+     - -6.34
+
+Signs are those of the offset's change per kelvin of warming and per volt
+of supply. On the schematic the offset moves by at most 111.0 uV/K
+(sf_cold) and 46.2 uV/K at tt, against the project's 250 uV/K. The drift
+alone therefore uses the 2 mV limit after 2 mV / 111 uV/K, about 18 K of
+warming at sf_cold, and 43 K at tt. The supply moves the offset by 4.0 to
+6.8 mV/V (5.3 at tt), so a supply change of 0.30 V at ff_hot, and 0.38 V
+at tt, uses the same 2 mV. The calibrated residual, at most 0.35 mV over
+the corners and samples, leaves 1.65 mV of the limit, that is about 15 K
+of warming or 0.24 V of supply at the worst corners.
+
+The search takes 62 cycles, 3.1 us at 20 MHz, from reset release and 63
+cycles from a rising edge on recalibrate, short enough for a row or frame
+blanking interval. A recalibration whenever the die may have warmed by
+about 15 K or the supply moved by about 0.25 V since the last search keeps
+the offset within 2 mV. The simplest rule is to raise recalibrate in every
+frame blanking interval. done is low and out follows the trial codes during
+the search, so the ADC must ignore out until done rises.
+
+Settling and flatness
+---------------------
+
+The ``cal`` bench steps the input by 100 mV after calibration, 0.4 V at
+out, and prints the time from the input's step until out stays within 0.1%
+and 0.01% of its final level. With the extracted core out settles to 0.1%
+in 52.7 to 72.5 ns and to 0.01% in 175 to 271 ns over the corners and
+samples (59.7 and 235.7 ns at tt). The schematic settles in 24.6 to 46.6
+and 95.4 to 158.4 ns. No corner peaks. The largest rise above the 100 kHz
+gain is 0.0003 dB with the extracted core and 0.0010 dB on the schematic.
+
 
 Calibration sequence
 --------------------
