@@ -41,7 +41,9 @@ Y goes down an NMOS follower and up two NMOS diodes to the gate of the X
 pair's NMOS, and up a PMOS follower and down two PMOS diodes to the gate of
 the X pair's PMOS. Every device pairs with one of equal length, current
 density and finger width on the other side of its chain, so the untrimmed
-offset holds no PMOS less NMOS threshold and is a few mV at every corner.
+offset holds no PMOS less NMOS threshold. It is at most 12 mV (sf_cold)
+without mismatch and lies within -10.9 to 25.4 mV over the ``trim`` bench's
+mismatch samples with the extracted core.
 The X pair's currents are copied into Z by cascoded NMOS and PMOS mirrors,
 so that Z integrates the error current at X on its capacitance (a 12 um
 MIM and the devices' own), and the output diamond buffers Z to out. The
@@ -660,6 +662,7 @@ Application circuit
    4.5 to 5.5 V ----------------------- vdda
    1.8 V logic rail ------------------- vccd
    20 MHz clock, reset after settling - clk, rst_n
+   rising edge in frame blanking ------ recalibrate
 
 Drive vref from a low-impedance mid-rail source, since Rg and the load
 return to it. The input need not sit at vref during calibration, because
