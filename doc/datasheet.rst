@@ -44,6 +44,7 @@ density and finger width on the other side of its chain, so the untrimmed
 offset holds no PMOS less NMOS threshold. It is at most 12 mV (sf_cold)
 without mismatch and lies within -10.9 to 25.4 mV over the ``trim`` bench's
 mismatch samples with the extracted core.
+
 The X pair's currents are copied into Z by cascoded NMOS and PMOS mirrors,
 so that Z integrates the error current at X on its capacitance (a 12 um
 MIM and the devices' own), and the output diamond buffers Z to out. The
@@ -52,8 +53,13 @@ diamond's sources have a line of their own. Rf is one res_high_po unit of
 5.73 by 46.8 um (2.67 kOhm) and Rg three equal units in parallel, so the
 ratio is exactly 3 by units. The trim DAC steers a current of either sign
 into Z, which moves out by that current times Rf + G rx over the mirror
-gain. The comparator compares out with vref while the controller
-searches.
+gain. Its LSB is 0.54 uA at Z, 0.47 mV input-referred at tt, and its full
+scale 297 to 710 mV input-referred over the corners and mismatch samples,
+half that at gain 8. Nine array followers hold each of its gate lines
+after calibration. Nine helpers run at their own node during calibration,
+join the line when cal falls, while it recovers from the cells that leave
+the dump, and leave over about 0.3 us. The comparator compares out with
+vref while the controller searches.
 
 Pins
 ----
