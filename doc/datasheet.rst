@@ -928,7 +928,7 @@ fits out, X and Z to polynomials, and splits the static nonlinearity into
 the input diamond's transfer, which is outside the loop, the current the Z
 node needs, and the output diamond, whose harmonics the loop gain at 2 and
 3 MHz divides. The transistors' column is the ``thd`` bench at 1 Vpp in the
-same record.
+same record. Both ran on commit 42f1ee6, with the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -940,46 +940,51 @@ same record.
      - Output diamond (dBc)
      - Transistors, 1 Vpp (dBc)
    * - tt
-     - -86.6
-     - -89.8
-     - -93.5
-     - -97.7
-     - -81.3
-   * - ss_cold
-     - -73.4
-     - -75.1
-     - -81.4
-     - -82.8
-     - -75.2
-   * - ss_hot
-     - -76.1
-     - -73.4
-     - -84.2
-     - -103.4
-     - -74.7
-   * - ff_hot
-     - -72.9
-     - -68.7
-     - -76.4
-     - -96.4
-     - -71.8
-   * - sf_cold
-     - -57.5
-     - -55.6
-     - -68.3
-     - -73.2
-     - -57.6
-   * - fs_hot
-     - -64.6
-     - -64.2
-     - -81.9
+     - -80.8
      - -91.2
-     - -68.6
+     - -83.3
+     - -97.9
+     - -77.7
+   * - ss_cold
+     - not run
+     -
+     -
+     -
+     - -78.9
+   * - ss_hot
+     - -78.8
+     - -90.8
+     - -79.8
+     - -113.9
+     - -75.8
+   * - ff_hot
+     - -72.2
+     - -84.1
+     - -72.6
+     - -96.3
+     - -68.7
+   * - sf_cold
+     - not run
+     -
+     -
+     -
+     - -78.9
+   * - fs_hot
+     - -79.3
+     - -80.7
+     - -74.7
+     - -92.1
+     - -71.3
 
-At sf_cold the input diamond's own transfer, with 0.39 mA of trim current
-in its X pair (the DAC's 0.35 mA at Z over a mirror gain of 0.88, from the
-same model run), sets the THD, and more loop gain would not reduce it. The
-model puts THD at sf_cold under -60 dBc below about 0.75 Vpp.
+At the cold corners the record's slow sweep (``model_transfer.sp``) ran
+over its 20 minutes and was stopped, so the model has no figure there. The
+transistors read -78.9 dBc at both. With the second core the input
+diamond's own transfer is no longer the largest part at any corner. The
+current that the Z node needs sets the model's THD, -72.6 dBc of the -72.2
+at ff_hot. The model reads 3.0 to 3.5 dB better than the transistors at
+tt, ss_hot and ff_hot, and 8.0 dB better at fs_hot, so the static sweep
+accounts for only part of the distortion at 1 MHz. Below 1.6 Vpp the model keeps every corner it
+ran under -60 dBc.
 
 .. image:: datasheet/model_distortion.png
 
