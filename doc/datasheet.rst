@@ -163,8 +163,10 @@ Electrical characteristics
 Minimum and maximum are taken over the six corners (tt, ss_cold, ss_hot,
 ff_hot, sf_cold and fs_hot) and, for the extracted rows of the whole
 circuit, over the fixed-seed mismatch samples: 8 at the first four corners
-and 4 at sf_cold and fs_hot for ``cal``, and 8 at every corner for
-``trim``. Typical is tt without mismatch, at 5 V and 27 C. The extracted
+and 4 at sf_cold and fs_hot for ``cal``, 8 at every corner for ``trim``
+and 16 at every corner for ``gain``. Typical is tt without mismatch, at 5 V
+and 27 C, and the extracted trim rows and the gain's spread have no run
+without mismatch, so their typical is blank or the mean at tt. The extracted
 figures come from ``signoff run signoff/rimcalamp.toml`` of commit 3dcb9dd
 on a clean clone, with the CFOA core drawn in Magic and extracted and every
 other block a schematic. The schematic figures come from ``signoff sim
@@ -189,7 +191,7 @@ the corners is given for reading.
    * - Closed-loop gain
      - after calibration
      - extracted
-     - 3.926
+     - 3.913
      - 3.948
      - 3.964
      - 3.92 to 4.08
@@ -202,6 +204,14 @@ the corners is given for reading.
      - 3.956
      -
      -
+   * - Gain, mean less and plus 3 sigma
+     - 16 samples a corner, DC
+     - extracted
+     - 3.904
+     - 3.949
+     - 3.974
+     - inside 3.92 to 4.08
+     - V/V
    * - -3 dB bandwidth
      - gain 4, 2 pF and 10 kOhm
      - extracted
@@ -287,7 +297,7 @@ the corners is given for reading.
      - extracted
      - -5.29
      - 2.74
-     - 11.23
+     - 18.36
      - reported
      - mV
    * -
@@ -316,20 +326,36 @@ the corners is given for reading.
      -
    * - Offset drift
      - code held, 5 K either side
+     - extracted
+     - -110.1
+     - -46.2
+     - -25.4
+     - within 250
+     - uV/K
+   * -
+     -
      - schematic
      - -111.0
      - -46.2
      - -23.3
-     - within 250
-     - uV/K
+     -
+     -
    * - Offset supply sensitivity
      - code held, vdda 4.5 to 5.5 V
+     - extracted
+     - -6.76
+     - -5.28
+     - -4.04
+     - reported
+     - mV/V
+   * -
+     -
      - schematic
      - -6.76
      - -5.28
      - -4.00
-     - reported
-     - mV/V
+     -
+     -
    * - Calibration time
      - reset release to done
      - extracted
@@ -397,9 +423,9 @@ the corners is given for reading.
    * - Trim range beyond the untrimmed offset
      - input-referred
      - extracted
-     - 229.8
+     - 220.7
      -
-     - 341.5
+     - 407.6
      - at least 0
      - mV
    * -
@@ -413,9 +439,9 @@ the corners is given for reading.
    * - Trim LSB
      - input-referred
      - extracted
-     - 0.295
+     - 0.290
      -
-     - 0.476
+     - 0.694
      -
      - mV
    * -
@@ -442,6 +468,14 @@ the corners is given for reading.
      - 4.01
      -
      -
+   * - Analog supply current, tt
+     - 8 mismatch samples and nominal
+     - extracted
+     - 2.26
+     - 2.36
+     - 2.48
+     - at most 3
+     - mA
    * - Input-referred noise
      - 1 MHz, from .noise
      - extracted
@@ -505,7 +539,11 @@ in the document Design failures.
   specification's 3.92. Rf and Rg hold an exact ratio of 3, and the X pair
   loses 1.5% to channel-length modulation and the loop gain 0.5% (section
   Closed-loop gain under 3.92 at fs_hot).
-- Gain spread. @@SPREAD@@
+- Gain spread. Over 16 mismatch samples a corner the gain's sigma is
+  0.0054 to 0.0056, and its mean less 3 sigma falls under 3.92 at ss_hot
+  (3.917), ff_hot (3.917) and fs_hot (3.904), that is 0.6 to 3.0 sigma
+  short. The mean is low for the cause above, and the spread itself is
+  small.
 - Noise. 41.3 nV/rtHz at 1 MHz at tt against the stretch limit of 10,
   98% of it from the core's own devices (see the document Noise). The
   stretch row gates nothing.
@@ -534,36 +572,72 @@ input at mid-rail.
    :header-rows: 1
 
    * - Corner
+     - Drift, extracted (uV/K)
      - Drift, schematic (uV/K)
+     - Supply, extracted (mV/V)
      - Supply, schematic (mV/V)
+     - Offset at 4.5 V, extracted (mV)
+     - Offset at 5.5 V, extracted (mV)
    * - tt
      - -46.2
+     - -46.2
      - -5.28
+     - -5.28
+     - 2.82
+     - -2.46
    * - ss_cold
+     - -25.4
      - -23.3
+     - -4.04
      - -4.00
+     - -0.11
+     - -4.15
    * - ss_hot
      - -42.7
+     - -42.7
+     - -5.54
      - -5.53
+     - 0.18
+     - -5.35
    * - ff_hot
+     - -41.6
      - -41.3
      - -6.76
+     - -6.76
+     - 6.69
+     - -0.07
    * - sf_cold
+     - -110.1
      - -111.0
+     - -5.15
      - -5.18
+     - 0.09
+     - -5.06
    * - fs_hot
+     - -28.4
      - -28.6
+     - -6.35
      - -6.34
+     - -0.21
+     - -6.56
 
 Signs are those of the offset's change per kelvin of warming and per volt
-of supply. On the schematic the offset moves by at most 111.0 uV/K
-(sf_cold) and 46.2 uV/K at tt, against the project's 250 uV/K. The drift
-alone therefore uses the 2 mV limit after 2 mV / 111 uV/K, about 18 K of
-warming at sf_cold, and 43 K at tt. The supply moves the offset by 4.0 to
-6.8 mV/V (5.3 at tt), so a supply change of 0.30 V at ff_hot, and 0.38 V
-at tt, uses the same 2 mV. The calibrated residual, at most 0.35 mV over
-the corners and samples, leaves 1.65 mV of the limit, that is about 15 K
-of warming or 0.24 V of supply at the worst corners.
+of supply. Each corner is calibrated at its own supply (5 V at tt, 4.5 V
+at ss_cold, ss_hot, sf_cold and fs_hot, 5.5 V at ff_hot), so one of the
+last two columns is its calibrated offset and the other the offset after
+the supply has crossed the whole range. The extracted core and the
+schematic agree within 2.1 uV/K and 0.04 mV/V.
+
+With the extracted core the offset moves by at most 110.1 uV/K (sf_cold)
+and 46.2 uV/K at tt, against the project's 250 uV/K. The drift alone
+therefore uses the 2 mV limit after 2 mV / 110 uV/K, about 18 K of warming
+at sf_cold, and 43 K at tt. The supply moves the offset by 4.0 to 6.8 mV/V
+(5.3 at tt), so a supply change of 0.30 V at ff_hot, and 0.38 V at tt,
+uses the same 2 mV. A supply that crosses the whole range after
+calibration leaves the offset past 2 mV at every corner, up to 6.69 mV at
+ff_hot. The calibrated residual, at most 0.35 mV over the corners and
+samples, leaves 1.65 mV of the limit, that is about 15 K of warming or
+0.24 V of supply at the worst corners.
 
 The search takes 62 cycles, 3.1 us at 20 MHz, from reset release and 63
 cycles from a rising edge on recalibrate, short enough for a row or frame
