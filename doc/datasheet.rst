@@ -725,9 +725,11 @@ calibration ends. The comparator's mirror stays on the unfiltered line, as
 the comparator is off in use. The filter takes the bias block's share of the
 noise at 1 MHz from 76% to under 1% (see the document Noise).
 
-The bias settles within 2 us of the end of the supply ramp at every corner,
-and the benches release rst_n 3 us after it. A slow ramp of 100 us ends
-settled at every corner.
+After a 1 us supply ramp the bias current is within 5% of its final value
+0.26 to 1.35 us after the ramp's end and within 0.5% 0.38 to 1.92 us after
+it, the longest at ss_cold, against 2 us for 5%. The benches release rst_n
+3 us after the ramp's end. A slow ramp of 100 us ends settled at every
+corner.
 
 Application circuit
 -------------------
