@@ -763,7 +763,7 @@ The closed-loop response at each corner, from the ``ac`` bench after its DC
 trim search. It falls 3 dB at 66.2 MHz at ss_hot and 102.0 MHz at ff_hot,
 and it never rises more than 0.0003 dB above its 100 kHz value. It droops
 0.1 dB by 5.6 MHz (ss_cold) to 9.5 MHz (ff_hot), under the project's 10
-MHz (see Gain flatness above).
+MHz (see the missed rows above).
 
 .. image:: datasheet/loop_gain.png
 
@@ -782,10 +782,11 @@ dBc).
 
 The calibration at tt without mismatch. out swings to its negative limit
 and back while the supply ramps, then sits 11 mV above vref in reset with
-the trim at zero, and follows the trial codes from 4.7 us. The dotted line is
-done. The search ends on code +5, and out returns to vref when the series
-switch closes. The bench holds the input away from vref until 7.25 us and
-steps it by 100 mV at 7.95 us.
+the trim at zero, and follows the trial codes from 4.7 us. The dotted line
+is done. The search ends on code +5. Once the series switch closes, out
+follows the input, which the bench holds away from vref until 7.25 us, so
+out sits at its negative limit until then. The bench steps the input by
+100 mV at 7.95 us.
 
 .. image:: datasheet/offset.png
 
