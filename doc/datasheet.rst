@@ -479,9 +479,9 @@ the corners is given for reading.
    * - Input-referred noise
      - 1 MHz, from .noise
      - extracted
+     -
      - 41.3
-     - 41.3
-     - 41.3
+     -
      - at most 10 at tt (stretch)
      - nV/rtHz
    * -
@@ -510,7 +510,7 @@ the corners is given for reading.
      -
    * - Model bandwidth
      - from the block runs
-     - extracted
+     - model
      - 66.7
      - 86.2
      - 105.3
@@ -518,7 +518,7 @@ the corners is given for reading.
      - MHz
    * - Model bandwidth error
      - against the transistors
-     - extracted
+     - model
      - 0.43
      - 1.47
      - 3.06
