@@ -280,6 +280,19 @@ ff_hot went from -71.8 to -68.8 dBc and bandwidth at sf_cold from 70.5 to
 about 32 nV/rtHz, so the row stays out of reach of the bias block, and the
 change spent most of the settling margin.
 
+Noise, fourth attempt
+---------------------
+
+A 2 MOhm and 5.4 pF filter between the beta multiplier and the core's and
+the DAC's output mirrors, bypassed while calh is high, took the bias
+block's share from 76% to under 1%. With the first core the noise bench
+read 33.7 nV/rtHz at tt on the schematic. The second core's chains carry
+their own sinks on the nb line, and the noise bench reads 41.3 nV/rtHz at
+tt on the schematic and on the extracted core, 98% of it from the core's
+devices: 27.3 nV/rtHz from the nb line (xmnb and xmpr) and 20.9 nV/rtHz
+from the NMOS Z mirror, most of that flicker noise. The document Noise
+gives each part and what 10 nV/rtHz would cost. The row stays missed.
+
 Bandwidth lost to the DAC at Z
 ------------------------------
 
