@@ -30,8 +30,10 @@ The core is in its second design. Its input diamond is built from two
 chains of one device type each, a follower and two diodes into the X pair's
 device, so that every translinear pair has equal length, current density and
 finger width, and its offset holds no PMOS less NMOS threshold. The
-untrimmed offset is a few mV at every corner, and the calibrated offset
-drifts by at most 0.12 mV/K with the code held. Rf and Rg are equal 5.73 um
+untrimmed offset is at most 12 mV at any corner without mismatch, and
+within -11 to +25 mV over the trim bench's mismatch samples, against -57 to
++190 mV before. The calibrated offset drifts by at most 0.12 mV/K with the
+code held. Rf and Rg are equal 5.73 um
 units in an exact ratio of 3, the bias lines of the core and the DAC are
 filtered, and the DAC's LSB is 0.5 mV at tt.
 
@@ -200,8 +202,9 @@ The whole-circuit configuration holds three command benches beside its
 decks. `model` runs the error and noise model (`model/`) on block decks of
 its own at each corner: the core alone with its neighbours lumped from
 their own block runs gives the loop, and the whole top gives only the
-levels, the trim code and the transistors' figures it is compared with. `logic` runs the controller's self-checking bench
-and its reset test in Icarus (`tb/`). `flow` runs `flow/flow.sh`, the
+levels, the trim code and the transistors' figures it is compared with.
+`logic` runs the controller's self-checking bench and its reset test in
+Icarus (`tb/`). `flow` runs `flow/flow.sh`, the
 kit's stock flow on sky130hd, and reads its slack and violations. Five
 planted faults are patches in `tests/faults/`, applied to a copy by
 signoff. The bias start-up gate grounded fails bias_settle, as does the
