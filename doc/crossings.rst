@@ -473,7 +473,8 @@ The core alone at 4.5 V
 
 ``make core-thd`` runs the core's schematic alone at 4.5 V with a 20 uA
 bench bias, a feedback network of kit resistors (three units in parallel
-for Rg, at the earlier 1.41 um width) and the 2 pF and 10 kOhm load. An
+for Rg) and the 2 pF and 10 kOhm load. The run below used the earlier
+1.41 um units, and the bench now takes the network's 5.73 um units. An
 offset servo finds the current into Z that holds out at vref, which is then
 held, and a 1 MHz sine of 0.13 V peak at the input gives 1.04 Vpp at out.
 The bench prints THD and the drain margins of the X pair and the Z mirrors
