@@ -473,12 +473,12 @@ The core alone at 4.5 V
 
 ``make core-thd`` runs the core's schematic alone at 4.5 V with a 20 uA
 bench bias, a feedback network of kit resistors (three units in parallel
-for Rg) and the 2 pF and 10 kOhm load. The run below used the earlier
-1.41 um units, and the bench now takes the network's 5.73 um units. An
+for Rg, the network's 5.73 um units) and the 2 pF and 10 kOhm load. An
 offset servo finds the current into Z that holds out at vref, which is then
 held, and a 1 MHz sine of 0.13 V peak at the input gives 1.04 Vpp at out.
 The bench prints THD and the drain margins of the X pair and the Z mirrors
-at both peaks.
+at both peaks. The table comes from ``make core-thd`` on commit
+76916f1, rerun after the bench took the network's units.
 
 .. list-table::
    :header-rows: 1
@@ -492,33 +492,33 @@ at both peaks.
      - xmp4, high peak (V)
      - Least margin (V)
    * - tt
-     - -78.5
-     - -80.0
-     - -83.9
-     - -6.4
+     - -78.7
+     - -80.2
+     - -84.1
+     - -6.3
      - 0.584
      - 0.299
      - 0.207 (xmn3)
    * - ss_cold
-     - -76.8
-     - -77.9
-     - -83.2
-     - -6.2
+     - -76.9
+     - -78.0
+     - -83.4
+     - -6.0
      - 0.498
      - 0.263
      - 0.208 (xmn3)
    * - ss_hot
-     - -76.5
-     - -78.4
-     - -81.1
+     - -76.7
+     - -78.5
+     - -81.3
      - -1.4
      - 0.569
      - 0.346
      - 0.256 (xmn3)
    * - ff_hot
-     - -78.9
-     - -80.7
-     - -83.8
+     - -79.2
+     - -81.0
+     - -84.1
      - -6.7
      - 0.668
      - 0.322
@@ -526,22 +526,22 @@ at both peaks.
    * - sf_cold
      - -76.6
      - -77.7
-     - -83.1
-     - -14.2
+     - -83.2
+     - -14.0
      - 0.457
      - 0.261
      - 0.181 (xmn3)
    * - fs_hot
-     - -76.0
-     - -77.3
-     - -82.0
+     - -76.4
+     - -77.6
+     - -82.3
      - -0.8
      - 0.707
      - 0.328
      - 0.219 (xmp3c)
 
-The core alone reads -76.0 to -78.9 dBc over the corners, at least 16 dB
-inside the specification's -60 dBc. The trim current is at most 14.2 uA (sf_cold),
+The core alone reads -76.4 to -79.2 dBc over the corners, at least 16 dB
+inside the specification's -60 dBc. The trim current is at most 14.0 uA (sf_cold),
 against 0.39 mA in the X pair of the old core at that corner, and the X
 pair's NMOS keeps at least 0.46 V at the high peak, against 0.16 V before.
 The whole circuit's ``thd`` bench on the schematic of commit 3dcb9dd reads
