@@ -6,8 +6,9 @@ allow corners that the locked list leaves out. Each block's shortest bench
 was run once at those crossings, and a headroom bench reads how far every
 core device and the DAC's output devices stay from the edge of saturation at
 the low supply. None of these runs is part of CI. The figures below come
-from ``make crossings``, ``make headroom``, ``make gain8`` and ``make
-core-thd``, run on commit 42f1ee6, whose circuits are those of this tree.
+from ``make crossings``, ``make headroom`` and ``make gain8``, run on
+commit 42f1ee6, whose circuits are those of this tree, and from ``make
+core-thd`` on commit 76916f1.
 ``make crossings`` uses the extracted core. The other three use the
 schematic, since device probes need it. None of them takes mismatch
 samples.
