@@ -213,14 +213,20 @@ as long fails both bw_closed_loop and the model's own model_bw, and
 a magnitude bit kept on the wrong decision fails the logic bench. The
 drawn core's configuration plants a floating finger that LVS catches.
 
-`make test` is the test command, and `.ci/run` runs it from a clean tree.
-On a clean clone of commit 182245f with an empty HOME, `.ci/run` took
-15 min 35 s on 8 cores and 107 min of CPU (user time), against a budget of
-120 min of wall time and 200 min of CPU. It ended in SIGNOFF OPEN for
-rimcalamp, whose one failed row, thd_4v5 at sf_cold, is on the pending
-list, and SIGNOFF PASS for rimcalamp_cfoa. CPU time varied by about a
-quarter between identical runs on this host. The flow takes about 2 min of
-it, and the longest single simulation, `thd` at ss_cold, took 2.4 min.
+`make test` is the test command, and `.ci/run` runs `make` and then it
+from a clean tree. On a clean clone of commit 0a99323 with an empty HOME,
+`.ci/run` took 41 min 7 s on 8 cores and 246 min of CPU (user time). That
+is within the 120 min of wall time that CI allows, but over the project's
+budget of 200 min of CPU and its aim of 30 min of wall time. The
+specification part of the whole-circuit run took 30 min and its planted
+faults 9 min. The largest new costs are the `gain` bench's 96 runs for
+gain_spread, each a DC trim search of the whole circuit on the extracted
+core, where every operating point falls back to gmin stepping, and the
+`trim` bench's longer search. The run ended in SIGNOFF OPEN for
+rimcalamp, whose failed rows gain_flatness, gain_skewed and gain_spread are
+on the pending list, with all five planted faults caught, and SIGNOFF PASS
+for rimcalamp_cfoa. Later commits changed documents and the core-alone
+record bench only.
 Magic, Netgen and KLayout draw and check the core. Python 3 with NumPy and
 pytest runs the measurement scripts, the model and their tests, and
 matplotlib draws the datasheet's curves and the records' plots.
