@@ -225,8 +225,7 @@ core, where every operating point falls back to gmin stepping, and the
 `trim` bench's longer search. The run ended in SIGNOFF OPEN for
 rimcalamp, whose failed rows gain_flatness, gain_skewed and gain_spread are
 on the pending list, with all five planted faults caught, and SIGNOFF PASS
-for rimcalamp_cfoa. Later commits changed documents and the core-alone
-record bench only.
+for rimcalamp_cfoa. Later commits changed documents only.
 Magic, Netgen and KLayout draw and check the core. Python 3 with NumPy and
 pytest runs the measurement scripts, the model and their tests, and
 matplotlib draws the datasheet's curves and the records' plots.
