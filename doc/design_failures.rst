@@ -604,3 +604,11 @@ pole-zero doublet at the X pair's gates or in the mirrors. The doublet's node
 has not been found. The attempts of the section above moved the flat band
 between 6.4 and 36.9 MHz on the schematic, and the one that was drawn read
 2.9 to 4.5 MHz on the extracted core, so the row gain_flatness stays open.
+
+The same loss shows as a slow tail in the whole-circuit ``cal`` run. In the
+CI run of commit 0a99323, ss_hot sample 7 has out 0.37 mV below vref at the
+start of the idle window (7.55 us) and 0.76 mV below at its end (7.9 us),
+after the input is released at 7.25 us, so cal_idle_drift reads 342 uV
+against its limit of 400. On the schematic that corner reads 129 uV. The
+row is met, with the least margin of the cal rows, and the tail will shrink
+with the droop's cause.

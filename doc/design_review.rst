@@ -298,7 +298,7 @@ to gain 8, which is not built yet.
        1.41 um units, and the mean sat near 3.95 at fs_hot.
      - serious
      - Rf and Rg from equal 5.73 um units in an exact ratio of 3, with no
-       shorter Rg. The sigma is now 0.0035, but the core's own loss shows:
+       shorter Rg. The sigma is now 0.0054, but the core's own loss shows:
        3.918 at fs_hot.
      - ``gain`` and its row gain_spread (3 sigma over 16 samples), open
        with gain_skewed (pending, three attempts in Design failures).
@@ -393,7 +393,8 @@ to gain 8, which is not built yet.
      - At gain 8 the same offset needs twice the trim current.
      - serious
      - The DAC's full scale is 1023 LSB of 0.5 mV at gain 4, so gain 8 has
-       240 to 350 mV of range, and the trim current is a few uA.
+       148 to 355 mV of range over the corners and samples of the CI
+       run, against an untrimmed offset of at most 25 mV.
      - ``trim`` prints full_scale_gain8_mv at every corner.
    * - R45
      - Gain 8 keeps about 0.83 of gain 4's bandwidth, so gain 4 needs
