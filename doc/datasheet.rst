@@ -728,9 +728,9 @@ noise at 1 MHz from 76% to under 1% (see the document Noise).
 After a 1 us supply ramp the bias current is within 5% of its final value
 0.26 to 1.35 us after the ramp's end and within 0.5% 0.38 to 1.92 us after
 it, the longest at ss_cold, against 2 us for 5%. These figures need vccd
-up and rst_n low by the end of the vdda ramp, because the filter is
-bypassed only while ``calh`` is high. With vccd later than vdda, the core's
-and the DAC's bias currents follow the filter's time constant of about
+up and rst_n low by the end of the vdda ramp, so that ``calh`` is high.
+With vccd later than vdda nothing holds ``calh`` high, so the core's and
+the DAC's bias currents can follow the filter's time constant of about
 11 us until vccd arrives. The benches release rst_n 3 us after the ramp's
 end. A slow ramp of 100 us ends settled at every corner.
 
